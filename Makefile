@@ -3,11 +3,14 @@
 # ==============================================================================
 
 SHELL      := /bin/bash
-PDK        ?= ihp-sg13g2
+PDK        := ihp-sg13g2
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := bgr_mirror bgr_boost bgr_qarray bgr_rarray bgr_erramp bgr_bias \
               bgr_startup bgr_testdec bgr_testmux bgr_testbuf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := bgr_qarray bgr_rarray bgr_mirror
+LAYOUTS    := $(DRAWN:%=build/gds/%.gds)
 VENV       := build/venv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -15,9 +18,9 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists python typical unit signoff check ramps clean
+.PHONY: all netlists layout python typical unit signoff check ramps clean
 
-all: netlists python
+all: netlists layout python
 
 # ------------------------------------------------------------------------------
 # Python for the measurements and their tests
@@ -42,6 +45,32 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# Each Magic script writes build/gds/CELL.gds from the project's root.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { echo "no $@, see build/gds/$*.log"; exit 1; }
+
+# Magic writes rppd without EXTBlock, which the array's GDS gets afterwards.
+build/gds/bgr_rarray.gds: layout/bgr_rarray.tcl layout/extblock.py $(VENV)/ready
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_rarray.tcl < /dev/null > build/gds/bgr_rarray.log 2>&1
+	@test -s $@ || { echo "no $@, see build/gds/bgr_rarray.log"; exit 1; }
+	$(VENV)/bin/python layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# LU.b and wide-line spacing margins of each drawn block
+.PHONY: margins
+margins: layout python
+	@for gds in $(LAYOUTS); do \
+	    echo "== $$gds"; \
+	    $(VENV)/bin/python layout/rule_margins.py $$gds || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 typical: netlists python
@@ -50,7 +79,7 @@ typical: netlists python
 unit: python
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlists python
+signoff: netlists layout python
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: unit signoff
@@ -66,6 +95,45 @@ ramps: netlists python
 	@for corner in tt slow fast; do \
 	    signoff sim signoff/bgr.toml startup --corner $$corner --samples 0 --at ramp=1u || exit 1; \
 	done
+
+# The configurations in runs/ lie outside the loop over signoff/*.toml, so CI
+# never reaches them. Each target runs all of its parts and fails at the end
+# if any part failed or missed a row, so that one miss does not hide the rest.
+.PHONY: crossings startup-extras process-mc
+
+CROSSING_CORNERS := slow_hot,fast_cold,fast_low_hot,ss_bcs,ff_wcs,sf_low_cold,sf_high_hot,fs_low_cold,fs_high_hot
+SKEWED_CORNERS   := sf_low_cold,sf_high_hot,fs_low_cold,fs_high_hot
+EXTRA_CORNERS    := tt,slow,fast
+MISMATCH_SAMPLES := 40
+PROCESS_SEEDS    := 40
+RUN_JOBS         := 3
+
+# Crossings on nominal devices, then mismatch of the op bench at sf and fs.
+crossings: netlists python
+	@status=0; \
+	signoff sim runs/crossings.toml op startup loops --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j $(RUN_JOBS) --out build/sim/crossings || status=1; \
+	signoff sim runs/crossings.toml op --corner $(SKEWED_CORNERS) \
+	    --samples $(MISMATCH_SAMPLES) -j $(RUN_JOBS) --out build/sim/crossings_mismatch || status=1; \
+	exit $$status
+
+# Start from the low-current state with mismatch at the slow corner, a 1 ms
+# supply ramp at every corner, and the supply current with the select pins at
+# half the supply. The 1 ms ramp runs 50 us past its end, as the 10 us one does.
+startup-extras: netlists python
+	@status=0; \
+	signoff sim runs/startup_extras.toml startup_low --corner slow \
+	    --samples $(MISMATCH_SAMPLES) -j $(RUN_JOBS) --out build/sim/startup_low || status=1; \
+	signoff sim runs/startup_extras.toml startup --corner $(EXTRA_CORNERS) --samples 0 \
+	    --at ramp=1m --at stop=1.05m -j $(RUN_JOBS) --out build/sim/ramp_1ms || status=1; \
+	signoff sim runs/startup_extras.toml select_mid --corner tt \
+	    --samples 0 --out build/sim/select_mid || status=1; \
+	exit $$status
+
+# Process and mismatch drawn together at 2.97 V and -40 C, in plain ngspice,
+# because signoff's corners do not reach the kit's statistical sections.
+process-mc: netlists python
+	$(VENV)/bin/python runs/process_mc.py --seeds $(PROCESS_SEEDS) --jobs $(RUN_JOBS) --out build/sim/process_mc
 
 clean:
 	rm -rf build spec

@@ -5,6 +5,8 @@ supply ramp, copy the settled voltages of the named nodes into parameters,
 and start the operating point of their ac analyses from those guesses. The
 resistor strings' inner nodes are guessed at their share of the string's top
 node, because Newton iteration that starts them at zero does not converge.
+The decoder's stacked nodes between off devices drift on leakage for tens
+of microseconds, so they are guessed from the transient as well.
 
 Run: python3 benches/guesses.py > benches/guesses.inc
 """
@@ -23,6 +25,13 @@ NAMED = [
     "xdut.xtestbuf.tail", "xdut.xtestbuf.zero", "xdut.buf_en", "xdut.buf_enb",
     "xdut.s_vbe", "xdut.s_ptat", "xdut.s_vref", "xdut.s_gnd",
     "xdut.xtestdec.sel0b", "xdut.xtestdec.sel1b",
+    "xdut.xtestdec.vbe_up1", "xdut.xtestdec.vbe_up2", "xdut.xtestdec.ptat_up1",
+    "xdut.xtestdec.ptat_up2", "xdut.xtestdec.vref_up1", "xdut.xtestdec.vref_up2",
+    "xdut.xtestdec.gnd_up1", "xdut.xtestdec.gnd_up2", "xdut.xtestdec.en_pull1",
+    "xdut.xtestdec.en_pull2", "xdut.xtestdec.en_pull3", "xdut.xtestdec.sel0_pull1",
+    "xdut.xtestdec.sel0_pull2", "xdut.xtestdec.sel0_pull3", "xdut.xtestdec.sel1_pull1",
+    "xdut.xtestdec.sel1_pull2", "xdut.xtestdec.sel1_pull3",
+    "xdut.xtestdec.sel1_low", "xdut.xtestdec.sel0_low",
 ]
 
 ARRAY = "xdut.xcore.xrarray"

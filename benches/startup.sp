@@ -10,8 +10,11 @@
 * Supply, pins and loads
 * ------------------------------------------------------------------------------
 * The ramp time is a parameter so that runs outside CI can try 1 us and 1 ms.
-.param   ramp = 10u
+* A long ramp needs a longer run, so stop is a parameter too. vstop only
+* carries it to the control section.
+.param   ramp = 10u  stop = 60u
 vsupply  supply 0   pwl(0 0 {ramp} {vdd})
+vstop    stoptime 0 {stop}
 rsupply  supply vdd 10
 vlow     low    0   0
 ren      low    en    1k
@@ -25,7 +28,8 @@ cpad     pad  0  50p
 set wr_singlescale
 set wr_vecnames
 save v(vref)
-tran 20n 60u
+let stop = @vstop[dc]
+tran 20n $&stop
 wrdata startup.txt v(vref)
 .endc
 .end

@@ -17,7 +17,7 @@ xboosto  VDD VSS XO YO VBN                       bgr_boost
 * ------------------------------------------------------------------------------
 * Bipolar and resistor arrays
 * ------------------------------------------------------------------------------
-xqarray  VA VB VPTAT VSS                         bgr_qarray
+xqarray  VA VB VPTAT VREF VSS                    bgr_qarray
 xrarray  VA VB VPTAT VREF VSS                    bgr_rarray
 
 * ------------------------------------------------------------------------------
@@ -31,18 +31,9 @@ xstartup VDD VSS GM VA                           bgr_startup
 * ------------------------------------------------------------------------------
 * Wire loads, estimated from the floorplan
 * ------------------------------------------------------------------------------
-xwva     VA    VSS  cparasitic C=20f
-xwvb     VB    VSS  cparasitic C=20f
-xwvptat  VPTAT VSS  cparasitic C=10f
-xwvref   VREF  VSS  cparasitic C=20f
-xwgm     GM    VSS  cparasitic C=30f
+* The nets of the drawn blocks (bgr_mirror, bgr_qarray, bgr_rarray) take their
+* capacitance from the extracted layouts instead.
 xwg      G     VSS  cparasitic C=10f
-xwxa     XA    VSS  cparasitic C=5f
-xwxb     XB    VSS  cparasitic C=5f
-xwxo     XO    VSS  cparasitic C=5f
-xwya     YAC   VSS  cparasitic C=5f
-xwyb     YBC   VSS  cparasitic C=5f
-xwyo     YOC   VSS  cparasitic C=5f
 xwvbn    VBN   VSS  cparasitic C=15f
 xwvbp    VBP   VSS  cparasitic C=15f
 .ends bgr_core

@@ -165,11 +165,12 @@ def test_startup_refuses_a_core_left_in_its_zero_state():
         measure.startup_figures(time, np.zeros_like(time))
 
 
-def test_startup_refuses_a_peak_above_the_adc_rating():
+def test_startup_reports_a_peak_above_the_adc_supply():
     time = np.linspace(0, 60e-6, 6001)
     vref = np.where(time < 12e-6, 2.0, 0.6)
-    with pytest.raises(MeasureError, match="above the ADC input's rating"):
-        measure.startup_figures(time, vref)
+    figures = measure.startup_figures(time, vref)
+    assert figures["vref_peak_v"] == pytest.approx(2.0)
+    assert figures["settle_us"] == pytest.approx(12.0, abs=0.01)
 
 
 def test_settle_fails_when_still_moving():

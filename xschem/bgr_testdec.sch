@@ -113,7 +113,7 @@ T {1u/0.45u: input threshold near 1.5 V} 940 -35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MNSEL1B l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 10 0 1 {name=l72 lab=SEL1B}
 C {lab_pin.sym} 980 40 0 0 {name=l73 lab=SEL1}
-C {lab_pin.sym} 1020 70 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1020 70 0 1 {name=l74 lab=SEL1_LOW}
 C {lab_pin.sym} 1020 40 0 1 {name=l75 lab=VSS}
 T {0.5u/0.45u: minimum, load is a few gates} 940 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 220 0 0 {name=MPSEL0B l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -125,7 +125,7 @@ T {1u/0.45u: input threshold near 1.5 V} 940 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 340 0 0 {name=MNSEL0B l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 310 0 1 {name=l80 lab=SEL0B}
 C {lab_pin.sym} 980 340 0 0 {name=l81 lab=SEL0}
-C {lab_pin.sym} 1020 370 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1020 370 0 1 {name=l82 lab=SEL0_LOW}
 C {lab_pin.sym} 1020 340 0 1 {name=l83 lab=VSS}
 T {0.5u/0.45u: minimum, load is a few gates} 940 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 520 0 0 {name=MPBUF_EN l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -288,3 +288,27 @@ C {lab_pin.sym} 2580 460 0 0 {name=l185 lab=S_VREF}
 C {lab_pin.sym} 2620 490 0 1 {name=l186 lab=VSS}
 C {lab_pin.sym} 2620 460 0 1 {name=l187 lab=VSS}
 T {0.5u/0.45u: minimum, drives 20 fF} 2540 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -80 0 0 {name=MPSEL1E l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 1180 -50 0 1 {name=lSEL1e1 lab=SEL1B}
+C {lab_pin.sym} 1140 -80 0 0 {name=lSEL1e2 lab=EN}
+C {lab_pin.sym} 1180 -110 0 1 {name=lSEL1e3 lab=VDD}
+C {lab_pin.sym} 1180 -80 0 1 {name=lSEL1e4 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 40 0 0 {name=MNSEL1E l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 1180 10 0 1 {name=lSEL1e5 lab=SEL1_LOW}
+C {lab_pin.sym} 1140 40 0 0 {name=lSEL1e6 lab=EN}
+C {lab_pin.sym} 1180 70 0 1 {name=lSEL1e7 lab=VSS}
+C {lab_pin.sym} 1180 40 0 1 {name=lSEL1e8 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=MPSEL0E l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 1180 250 0 1 {name=lSEL0e1 lab=SEL0B}
+C {lab_pin.sym} 1140 220 0 0 {name=lSEL0e2 lab=EN}
+C {lab_pin.sym} 1180 190 0 1 {name=lSEL0e3 lab=VDD}
+C {lab_pin.sym} 1180 220 0 1 {name=lSEL0e4 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 340 0 0 {name=MNSEL0E l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 1180 310 0 1 {name=lSEL0e5 lab=SEL0_LOW}
+C {lab_pin.sym} 1140 340 0 0 {name=lSEL0e6 lab=EN}
+C {lab_pin.sym} 1180 370 0 1 {name=lSEL0e7 lab=VSS}
+C {lab_pin.sym} 1180 340 0 1 {name=lSEL0e8 lab=VSS}
+T {EN gates the select inputs: with EN low
+no current flows through an input held
+between the rails, and the NOR3s are held
+off by BUF_ENB anyway} 1200 -10 0 0 0.2 0.2 {}
