@@ -82,7 +82,7 @@ unit: python
 signoff: netlists layout python
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: unit signoff
+check: unit signoff margins
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -76,9 +76,9 @@ Newton's solution in every run: 62.2, 58.4 and 66.3 degrees for the error
 loop at tt, slow and fast.
 
 A shunt of 1 TOhm from every node to ground (``.option rshunt``), tried on the
-way, moved Vref by 70 uV, and 1 GOhm moved it by 66 mV. Some node of the core
-is that sensitive to a leak to ground; which one has not been found, and it
-stands in the pending list.
+way, moved Vref by 70 uV, and 1 GOhm moved it by 66 mV. The shunt also loads
+the inner nodes of every device, and section 6 gives the shift for a 1 GOhm
+leak on each named net of the core instead.
 
 1.5 Floating buffer enable
 --------------------------
@@ -130,8 +130,8 @@ only from 0.5711 - 0.6219 V to 0.5720 - 0.6235 V, and made one operating
 point of the loops bench at slow fail, so it was taken back. A longer load
 raises its gate voltage, and the load's drain (D1, 1.09 V at tt) must stay
 below about VA + |VT| for the PMOS pair to stay saturated, which at 125 C is
-by estimate near 1.1 V. The first stage needs another load or another topology; the row
-stays pending until then.
+by estimate near 1.1 V. The first stage was then resized as section 3
+describes, and the row is met.
 
 1.9 Figures from a core that never started
 ------------------------------------------
