@@ -99,7 +99,7 @@ ramps: netlists python
 # The configurations in runs/ lie outside the loop over signoff/*.toml, so CI
 # never reaches them. Each target runs all of its parts and fails at the end
 # if any part failed or missed a row, so that one miss does not hide the rest.
-.PHONY: crossings startup-extras process-mc
+.PHONY: crossings startup-extras process-mc mismatch-groups
 
 CROSSING_CORNERS := slow_hot,fast_cold,fast_low_hot,ss_bcs,ff_wcs,sf_low_cold,sf_high_hot,fs_low_cold,fs_high_hot
 SKEWED_CORNERS   := sf_low_cold,sf_high_hot,fs_low_cold,fs_high_hot
@@ -134,6 +134,11 @@ startup-extras: netlists python
 # because signoff's corners do not reach the kit's statistical sections.
 process-mc: netlists python
 	$(VENV)/bin/python runs/process_mc.py --seeds $(PROCESS_SEEDS) --jobs $(RUN_JOBS) --out build/sim/process_mc
+
+# Vref spread at tt, 27 and 125 C, with the mismatch of one group of devices
+# at a time (each MOS block, resistors, bipolars, capacitors).
+mismatch-groups: netlists python
+	$(VENV)/bin/python runs/mismatch_groups.py --samples 20 --jobs $(RUN_JOBS) --out build/sim/mm_groups
 
 clean:
 	rm -rf build spec

@@ -3,9 +3,10 @@
 The ac benches (loops, psrr) find the working state by a transient from a
 supply ramp, copy the settled voltages of the named nodes into parameters,
 and start the operating point of their ac analyses from those guesses. The
-resistor strings' inner nodes are guessed at their share of the string's top
-node, because Newton iteration that starts them at zero does not converge.
-The decoder's stacked nodes between off devices drift on leakage for tens
+resistor strings' inner nodes are not guessed: the drawn bgr_rarray is
+simulated from its extracted netlist, whose inner nodes take other names,
+and ngspice stops on a nodeset of a node that does not exist. The decoder's
+stacked nodes between off devices drift on leakage for tens
 of microseconds, so they are guessed from the transient as well.
 
 Run: python3 benches/guesses.py > benches/guesses.inc
@@ -34,19 +35,6 @@ NAMED = [
     "xdut.xtestdec.sel1_low", "xdut.xtestdec.sel0_low",
 ]
 
-ARRAY = "xdut.xcore.xrarray"
-
-# Resistor strings of bgr_rarray: (inner node, top node, inner nodes, units
-# below the lowest inner node, units in all). R3 ends in two units in
-# parallel, half a unit.
-STRINGS = [
-    ("n1", "xdut.vptat", 4, 1.0, 5.0),
-    ("n2a", "xdut.va", 38, 1.0, 39.0),
-    ("n2b", "xdut.xcore.vb", 38, 1.0, 39.0),
-    ("n3", "vref", 21, 1.5, 22.5),
-]
-
-
 def param(node):
     """The parameter that carries a named node's settled voltage."""
     return "ns%d" % (NAMED.index(node) + 1)
@@ -70,14 +58,6 @@ def lines():
     out.append("* named nodes")
     for node in NAMED:
         out.append(".nodeset v(%s)={%s}" % (node, param(node)))
-    out.append("")
-    out.append("* inner nodes of the resistor strings, at their share of the top")
-    for name, top, count, below, units in STRINGS:
-        for k in range(count):
-            share = (k + below) / units
-            out.append(".nodeset v(%s.%s[%d])={%s*%.6f}"
-                       % (ARRAY, name, k, param(top), share))
-    out.append(".nodeset v(%s.n3h)={%s*%.6f}" % (ARRAY, param("vref"), 0.5 / 22.5))
     out.append("")
     out.append("* the same nodes, in order, for the control section")
     out.append(".control")

@@ -58,11 +58,15 @@ repeat 7
 
 * the operating point at the full supply: Newton iteration from those
 * guesses, with gmin and source stepping and last a 20 us transient at the
-* full supply behind it; the ac analyses start from it the same way
+* full supply behind it; the ac analyses start from it the same way. Newton
+* iteration gets 1000 steps instead of 100 (itl1) and a smaller pivot
+* threshold (pivtol 1e-20 and pivrel 1e-5 for 1e-13 and 1e-3), without which
+* every fallback failed at 125 C with slow PMOS and the buffer on
   destroy
   alterparam vstart = $&vhigh
   reset
   optran 1 1 1 100n 20u 0
+  option itl1=1000 pivtol=1e-20 pivrel=1e-5
   op
   let vref_op = v(vref)
   echo "$&vref_op" > loop_$loops[$&run]_op.txt

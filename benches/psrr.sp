@@ -16,7 +16,8 @@
 * ------------------------------------------------------------------------------
 * The state is found by a transient from a supply ramped from zero over 10 us.
 * Its node voltages at the end become the node guesses of the operating point
-* at the full supply, as in the loops bench, and the operating point's Vref is
+* at the full supply, with the loops bench's iteration limit and pivot
+* thresholds, and the operating point's Vref is
 * written down so that the measurement can refuse a run that is not in the
 * working state.
 .control
@@ -36,6 +37,7 @@ alterparam vstart = $&vhigh
 alterparam supply_ac = 1
 reset
 optran 1 1 1 100n 20u 0
+option itl1=1000 pivtol=1e-20 pivrel=1e-5
 op
 let vref_op = v(vref)
 echo "$&vref_op" > psrr_op.txt

@@ -52,14 +52,15 @@ node guesses on the 35 main nodes alone did not help. A transient from a
 supply ramp, as in the op bench, reaches the working state every time.
 
 The benches now run that transient first, from a supply that a parameter
-starts at zero, copy the settled voltages of 43 named nodes (the main nodes,
-the buffer's inner nodes and the test decoder's outputs) into parameters,
-guess the 102 inner nodes of the resistor strings at their share of the
-string's top node (``benches/guesses.inc``, typed out by
+starts at zero, copy the settled voltages of the named nodes (the main
+nodes, the buffer's inner nodes and the test decoder's outputs and stacked
+nodes) into parameters (``benches/guesses.inc``, typed out by
 ``benches/guesses.py``), and only then ask for the operating point at the
 full supply, by Newton iteration from those guesses with ngspice's fallbacks
 behind it. Each bench writes the operating point's Vref down, and the
-measurement refuses a run outside 0.5 to 0.7 V.
+measurement refuses a run outside 0.5 to 0.7 V. The first cut also guessed
+the 102 inner nodes of the resistor strings at their share of the string's
+top node; those guesses went when the drawn core came in (note 1.15).
 
 Three faults showed on the way. Without the test decoder's outputs among the
 guesses, Newton iteration failed for the runs with the buffer on, where
@@ -143,31 +144,442 @@ errors near zero, and both rows would have passed. Both measurements now
 refuse a run whose Vref lies outside 0.5 to 0.7 V (at the end of the
 start-up run, and at each test-mode sample), with unit tests on a dead core.
 
+1.10 Leak units with base and emitter on one node
+-------------------------------------------------
+
+The first leak units on VA had emitter, base and collector all on VA. With
+them, Newton iteration failed on the operating point of the ac benches at
+27 C. A reduced deck showed the cause: any npn13G2 instance whose base and
+emitter share a node and which carries no current makes the iteration fail.
+The leak units now leave the emitter open. They keep the collector-substrate
+and base-collector junctions on their node, which is what they are there
+for, and the ac benches converge by Newton iteration at every corner.
+
+1.11 Time step at the cold slow corner
+--------------------------------------
+
+One mismatch sample of the op bench (slow, -40 C, sample 11) stopped with a
+time step too small on the supply ramp. With ``abstol`` raised from the
+default 1 pA to 1 nA the sample ran through, and a run of the same sample by
+the trapezoidal method gave the same Vref to 1 nV. Every configuration now
+sets ``method=gear reltol=1e-4 abstol=1e-9 itl4=100``, except that of
+bgr_qarray alone (note 1.14).
+
+1.12 The step in Vref at 125 C
+------------------------------
+
+Section 4 gives the cause and the fix: the collector-substrate leakage of the
+bipolar units, which the mirror copied into R3.
+
+1.13 Supply current with the select pins at half the supply
+-----------------------------------------------------------
+
+The decoder's select inputs drove plain hv inverters. With SEL1 and SEL0
+held at VDD/2, which an open pin under a weak pull-down can reach for a
+while, the first run of the select_mid bench drew 119.5 uA at tt. The select
+inverters are now gated by EN (a series PMOS and NMOS on each,
+MPSEL1E/MNSEL1E and MPSEL0E/MNSEL0E), so that with EN low no select inverter
+conducts; section 8 gives the figure of the run.
+
+1.14 Extracted bipolar units lose selft=0
+-----------------------------------------
+
+The extracted netlist of bgr_qarray names each unit by the kit's device
+alone, so the schematic's ``selft=0`` (note 1.6) is lost and the card's
+default self-heating node comes back. On the supply ramp of the tempco bench
+the thermal nodes stalled the time step, and with the default ``trtol`` of 7
+a leak unit's open emitter drove its thermal node to NaN at fast and 55 C.
+signoff/bgr_qarray.toml gives 100 Newton iterations a time point
+(``itl4=100``) and ``trtol=1``. At tt, slow and fast the tempco figure came
+within 0.01 ppm/C of runs of the same extracted netlist with ``selft=0``
+on each unit, and the tighter step moved no settled Vref at tt or fast by
+more than 0.01 uV.
+
+1.15 Operating point of the ac benches on the drawn core and at 125 C
+---------------------------------------------------------------------
+
+Two faults showed once the ac benches ran on the extracted core and at the
+crossings.
+
+On the extracted core every loops and psrr run stopped at once with a
+nodeset syntax error: the guesses named the inner nodes of the schematic's
+resistor strings (``xrarray.n1[0]`` and so on), and the extracted bgr_rarray
+names them by their coordinates. The resistor-string guesses were dropped.
+
+In the first crossings run the loops bench found no operating point at
+slow_hot (ss, 2.97 V, 125 C) and fs_high_hot (fs, 3.63 V, 125 C), in its runs
+with the buffer on. The transient from the supply ramp reached the working
+state (at slow_hot, buffer reading VBE: Vref 0.6036 V, PAD 0.4669 V against
+VA 0.4672 V), but Newton iteration from the guesses, gmin stepping, source
+stepping and the transient operating point all failed, the last with a time
+step too small in a Q1 unit. Copies of the deck that ran one case alone at
+slow_hot gave:
+
+- buffer on VBE, Newton iteration with 1000 steps instead of the default
+  100 (``option itl1=1000``): gmin stepping completed, Vref 0.603555 V, the
+  transient's value;
+- buffer on VPTAT, the same: every fallback failed, and with 5000 steps the
+  transient operating point ended in a wrong state, Vref 0.1815 V, which the
+  measurement refuses;
+- buffer on VPTAT, 1000 steps and a smaller pivot threshold
+  (``pivtol=1e-20 pivrel=1e-5``, from 1e-13 and 1e-3): gmin stepping
+  completed, Vref 0.603555 V; a shunt of 1 POhm on every node did as well,
+  a larger gmin (1e-10) did not;
+- a transient operating point straight from the guesses (10 ns steps,
+  50 us), and one that ramps the sources itself (``optran 0 0 0 10n 100u
+  10u``): time step too small at once, at slow_hot and at ss_bcs;
+- every node's settled voltage from the transient as a nodeset (written by
+  ``wrnodev``, read by a second load of the deck): converged at slow_hot and
+  fs_high_hot, but on the extracted core at tt the psrr run then failed
+  every fallback, so this was not kept.
+
+The benches now take the named guesses without the resistor strings and set
+``itl1=1000 pivtol=1e-20 pivrel=1e-5`` before their operating point, which
+changes how the solver reaches the point and not the circuit. The operating
+points of all seven loops runs then converged on the extracted core at tt,
+slow and fast, and on the schematic at eight of the nine crossings; section
+8.1 gives the ninth.
+
 2. Start-up ramps
 =================
 
 The start-up bench records the highest Vref that the ADC input sees during
-power-up (``vref_peak_v``), and its measurement refuses a run in which Vref
-passes 1.2 V, the ADC's own supply, so the start-up rows fail on such a run.
-The configuration also holds a goal on the figure, which signoff cannot
-read, because its goals see only the rows' figures; it stands in the pending
-list. The start-up pull-down on G is a 0.45/10 um
+power-up (``vref_peak_v``), and the row vref_peak of signoff/bgr.toml holds
+it to 1.2 V, the ADC's own supply, at every corner. The start-up pull-down on G is a 0.45/10 um
 device that sinks a few microamperes, so it never drives the mirror gates
 hard to ground, and Vref rises with the loop instead of with VDD. The table
 gives the figures of the start-up bench. The 10 us rows come from the whole
-``signoff run signoff/bgr.toml`` of 2026-12-25 and the 1 us rows from
-``signoff sim signoff/bgr.toml startup --corner CORNER --samples 0 --at
-ramp=1u`` (what ``make ramps`` runs) of the same day, both on the schematic.
+sign-off run of section 9, on the extracted core; the 1 us rows from ``make
+ramps`` (``signoff sim signoff/bgr.toml startup --corner CORNER --samples 0
+--at ramp=1u``, on the extracted core) and the 1 ms rows from ``make
+startup-extras`` (on the schematic), both run on 2026-12-25.
 
 ============  ======  ===============  ==================
 corner        ramp    settle_us (us)   vref_peak_v (V)
 ============  ======  ===============  ==================
-tt            10 us   10.56            0.636
-slow          10 us   10.54            0.635
-fast          10 us   10.60            0.644
-tt            1 us    1.73             0.601
-slow          1 us    2.13             0.603
-fast          1 us    1.73             0.643
+@@RAMP10@@
+tt            1 us    3.77             0.6053
+slow          1 us    4.53             0.6027
+fast          1 us    3.54             0.6072
+tt            1 ms    563.3            0.6024
+slow          1 ms    619.2            0.6038
+fast          1 ms    555.0            0.5970
 ============  ======  ===============  ==================
 
-A ramp of 1 ms has not been run.
+The settling time of the 1 ms ramp is counted from the start of the ramp,
+so Vref settles while the supply passes 1.8 to 2.0 V on its way up, and its
+highest value during the ramp stays within a few millivolts of 0.600 V.
+
+3. Error amplifier for offset and margin
+========================================
+
+The first cut's first stage (PMOS pair 8/4 um, NMOS mirror load 1/8 um, tail
+2.7 uA) gave about 11 mV of Vref spread over mismatch (note 1.8), because an
+offset between VA and VB reaches Vref times R3/R1 = 4.5, and the load's
+7 mV um of threshold mismatch on 8 um2 came to the input nearly whole. The
+stage was resized in steps, each measured with the kit's mismatch on the
+amplifier's devices alone (op bench, tt, 27 C; 8 to 12 samples for the first
+cut, 20 for the others, on a copy of the netlists with ``mm_ok=0`` on every
+other device, before runs/mismatch_groups.py was written):
+
+=======================================================  ==============
+first stage                                              sigma of Vref
+=======================================================  ==============
+first cut: pair 8/4 um, load 1/8 um                      15.3 mV
+wide pair alone: 160/4 um in 16 fingers                  2.49 mV
+larger load alone: 3/12 um                               2.80 mV
+both, as built                                           2.63 mV
+=======================================================  ==============
+
+With 20 samples a sigma is known to about 16 %, so the last three rows do
+not differ by more than their own uncertainty; either change alone took most
+of the offset away, and both were kept, the pair for its gm and the load for
+its area.
+
+The wide pair runs in weak inversion, so its gm per current is near its
+largest and the load's threshold mismatch refers to the input divided by
+gm(pair)/gm(load). The load's W/L went up by the same factor as its current
+(twice), which keeps its gate voltage, D1's level and the pair's headroom,
+while its area went from 8 to 36 um2. The second stage's NMOS carries twice a
+load's current at twice its W/L, so the stage has no systematic offset. The
+tail and the second stage both carry four times the bias diode's current,
+5.4 uA, within the 40 uA supply row (33.4 uA at tt).
+
+The larger load's mirror pole stays far above the crossover because the
+load's gate area is 36 um2 rather than the 80 um2 of the plan's estimate
+(finding 17 of the review). The Miller capacitor went from 12 x 12 um to
+35 x 35 um (about 1.8 pF) and the zero resistor from 10 kOhm to about
+60 kOhm (rppd 0.5 x 116 um). On the schematic, before the supply feed-forward
+capacitor of section 5, the error loop's margin read 82.1 to 84.2 degrees;
+with it, 69.8, 69.3 and 71.0 degrees at tt, slow and fast (loops bench,
+``signoff sim signoff/bgr.toml loops --corner CORNER --samples 0`` on the
+schematic, 2026-12-25). Section 9 gives the margins on the extracted core.
+
+The table of the spread by group of devices comes from ``make
+mismatch-groups`` (runs/mismatch_groups.py), which sets ``mm_ok=0`` on every
+kit device outside the group and runs the op bench through ``signoff sim
+runs/mismatch_groups.toml`` with 20 samples at tt, 3.3 V, on the schematic.
+
+=====================================  =======  =========  ==========
+group (devices with mismatch)          lines    27 C       125 C
+=====================================  =======  =========  ==========
+every device                           646      5.67 mV    6.64 mV
+every MOS device                       133      2.61 mV    2.55 mV
+error amplifier (MOS)                  7        3.11 mV    3.18 mV
+mirror (MOS)                           6        1.65 mV    1.46 mV
+boosters (MOS, one cell used 3 times)  2        0.020 mV   0.031 mV
+bias (MOS)                             4        0.3 uV     0.4 uV
+start-up (MOS and replica units)       23       none       none
+resistors (rppd)                       109      2.02 mV    2.13 mV
+bipolars (npn13G2)                     400      3.29 mV    4.45 mV
+=====================================  =======  =========  ==========
+
+"lines" counts the device lines of the leaf netlists that keep their
+mismatch. "none" means that all 20 samples gave the same Vref to the
+printed digits. The test blocks, unpowered while EN is low, and the four
+capacitors, which carry no DC current, left the op bench's figures unchanged
+(``runs/mismatch_groups.py --groups test,cap``), and signoff declines to
+measure a row whose samples all agree, so the target leaves them out. With
+20 samples each sigma is known to about 16 %, which covers the MOS row
+standing below the amplifier's. The sum of squares of the amplifier, mirror,
+resistor and bipolar rows, 5.2 and 6.1 mV, agrees with the row of every
+device.
+
+The bipolars now set most of the spread, and more at 125 C. Vref takes the
+area error of Q1's 16 units with a gain of (R3/R2 + R3/R1) VT, about
+5.1 VT, and the kit draws each unit's area with 10 % sigma, so the average
+of 16 gives 2.5 %: 3.3 mV at 27 C and 4.4 mV at 125 C, as measured. Only a
+larger Q1, with Q2 and the leak units in proportion, would reduce it; four
+times the units would halve it.
+
+The whole mismatch run of the window row (40 samples at tt, slow and fast
+and -40, 27 and 125 C) is in section 9. The plan aims at a spread of at most
+6 mV (one sigma) at every corner and temperature.
+
+4. The step in Vref at 125 C
+============================
+
+In the first cut Vref rose by 0.9 to 1.7 mV between 100 and 125 C at every
+corner, which took the slow corner's box coefficient to 31.1 ppm/C. The
+collector-substrate junction of every npn13G2 unit leaks into the substrate,
+and Q2's 128 units on VB leaked eight times more than Q1's 16 on VA. 112 leak
+units on VA (collector and base on VA, emitter open, note 1.10) put the
+junctions of 128 units on each diode node, and the slow corner went to
+24.0 ppm/C.
+
+Probes of the device currents at 100 and 125 C then showed 10.9 nA of
+substrate leakage on each diode node at 125 C (1.1 nA at 100 C). The loop
+holds VA and VB at their values, so the mirror supplies that current on top
+of the branch currents, and the output branch copies it into R3, which has
+no such leakage: 10.9 nA times R3 is 1.27 mV, the step. 128 more leak units
+with collector and base on VREF (QV) draw the same leakage from the output
+node, so R3's current stays the branch current. With both sets of leak units,
+the tempco bench on the extracted core gave 13.68, 13.55 and 21.96 ppm/C at
+tt, slow and fast (``signoff sim signoff/bgr.toml tempco --samples 0``,
+2026-12-25); section 9 gives the figures of the CI run.
+
+5. Supply rejection at 100 kHz
+==============================
+
+The first cut's rejection fell at 20 dB a decade from about 100 Hz as the
+error loop's gain fell, to 21.8, 22.7 and 20.8 dB at 100 kHz (tt, slow,
+fast), against the stretch row's 30 dB. The mirror's gates follow G, so the
+rejection above the loop's bandwidth needs G to follow VDD. A capacitor from
+VDD to D1, the first stage's mirror node, does that: the supply current into
+D1 is mirrored out of O1 and, through the Miller capacitor, moves G with VDD.
+Its size sets how far G follows, and the best size cancels the mirror's
+source-gate ripple. The attempts, each on the schematic at tt with the psrr
+bench (``signoff sim signoff/bgr.toml psrr --corner tt --samples 0``,
+2026-12-25, on a copy of the amplifier with the capacitor changed):
+
+==================  =================
+CFF (MIM, um)       psrr at 100 kHz
+==================  =================
+none                21.8 dB
+18 x 18             26.6 dB
+21 x 21             29.3 dB
+23 x 23             31.9 dB
+25 x 25             35.8 dB
+27 x 27             39.9 dB
+30 x 30             33.9 dB
+35 x 35             25.3 dB
+43 x 43             18.1 dB
+50 x 50             14.0 dB
+==================  =================
+
+27 x 27 um sits at the null of the tt curve and was kept. On the schematic
+it gave 39.9, 40.2 and 36.0 dB at 100 kHz and 93.1, 86.4 and 80.0 dB at
+1 kHz (tt, slow, fast), and the error loop's margin fell from about 83 to
+about 70 degrees (section 3), which still leaves 15 degrees over the row.
+The start-up settled in 10.84, 10.78 and 10.95 us with peaks of 0.6015,
+0.6026 and 0.608 V. Section 9 gives the figures of the CI run.
+
+6. Leak sensitivity
+===================
+
+A 1 GOhm resistor from one named net of the core to VSS at a time, at tt and
+27 C with the op bench on the schematic (2026-12-25, a copy of the op deck
+with the resistor added, not kept in the project), moved Vref by:
+
+===========================  ==============
+net                          Vref shift
+===========================  ==============
+XB (mirror drain, branch B)  +0.392 mV
+XO (mirror drain, output)    -0.249 mV
+XA (mirror drain, branch A)  -0.143 mV
+D1 (amplifier mirror node)   +0.125 mV
+O1 and CZ (amplifier)        -0.125 mV
+VB                           +0.113 mV
+VREF                         -0.071 mV
+VA                           -0.041 mV
+VPTAT                        +0.007 mV
+every other named net        below 1 uV
+===========================  ==============
+
+The most sensitive net is XB, where 1 GOhm takes about 2 nA from the branch,
+and no net of the design moves Vref by more than 0.4 mV at 1 GOhm. The 66 mV
+of ``.option rshunt`` came from the shunts across the inner nodes of the
+devices (the 400 bipolar units' thermal and internal nodes among them), which
+a leak of the drawn circuit does not reach. The item is closed with these
+figures.
+
+7. The drawn core
+=================
+
+Three blocks of the core are drawn in Magic by short Tcl scripts
+(layout/bgr_qarray.tcl, layout/bgr_rarray.tcl, layout/bgr_mirror.tcl), built
+by ``make layout`` into build/gds/. signoff/bgr.toml gives each its layout
+key, so every row of that configuration runs on the extracted core, and
+each block also has a configuration of its own (kind analog) with DRC, LVS,
+extraction and the tempco row.
+
+- bgr_qarray (134.7 x 172.9 um) is a 16 x 24 array of the kit's npn13G2
+  cell, read from sg13g2_pr.gds as a read-only cell. Q1's 16 units sit in
+  four 2 x 2 quads, mirrored about both axes and ringed by Q2's 128; the 112
+  leak units on VA form two rings around them, and the 128 on VREF four rows
+  above and four below. The outer units serve as the array's dummies.
+- bgr_rarray (107.8 x 14.2 um) is one row of 109 rppd bars of 0.5 x 10 um:
+  5 of R1, 39 each of R2A and R2B, 22 of R3 and 2 of R3's half units,
+  interdigitated, with a dummy at each end.
+- bgr_mirror (22.8 x 36.7 um) holds the three mirror PMOS in one column in
+  the order D A B O O B A D (D a dummy), so each branch is centred on the
+  column, with the three cascodes, each in its own well with its bulk on its
+  source, in a column beside them.
+
+layout/rule_margins.py measures two of the kit's rules on each GDS with
+KLayout's Python module and prints each as a margin (``make margins``, part
+of the CI test command): the largest distance from an N+ area outside a
+well to a substrate tie (LU.b, 20 um), and the space beside wide lines on
+Metal1 to Metal5 and TopMetal2. The kit's deck inside ``signoff run`` stays
+the gate.
+
+The figures of ``make margins`` on the GDS of ``make layout`` (2026-12-25),
+in um; a dash means that the block has no such shape:
+
+==========================  ==========  ==========  ==========
+figure                      bgr_qarray  bgr_rarray  bgr_mirror
+==========================  ==========  ==========  ==========
+N+ areas outside a well     384         0           0
+largest distance to a tie   2.10        -           -
+LU.b margin (20 um)         17.90       -           -
+Metal1 wide-line margin     0.205       -           0.880
+Metal2 wide-line margin     4.610       -           0.360
+Metal3 wide-line margin     0.160       -           -
+Metal4 wide-line margin     0.760       -           -
+Metal5, TopMetal2           -           -           -
+==========================  ==========  ==========  ==========
+
+The smallest margin, 0.16 um on Metal3 in bgr_qarray, is the space of
+0.40 um between wide Metal3 lines against the 0.24 um that the rule asks.
+Two differences from the kit's deck, read in the deck's source and noted in
+the script: the deck's space check beside wide lines uses a separation check
+with shielding that takes the wide part's own edges as shields, so two wide
+lines facing each other are not measured, and its LU.b check flags only an
+N+ area that lies wholly beyond 20 um of every tie, where the rule's text
+reads from the farthest point. The script measures both as the rule's text
+reads. Both are findings about the kit's deck, outside the project, and
+stand in the pending list.
+
+The planted layout fault tests/faults/qarray_emitter_to_va.patch moves one
+Q2 unit's emitter to VA in a copy of layout/bgr_qarray.tcl, and the LVS item
+of signoff/bgr_qarray.toml must fail on it.
+
+8. Runs outside CI
+==================
+
+The runs below are make targets that CI does not reach; their
+configurations lie in runs/, outside signoff/, and are run on the schematic
+(every leaf as transistors). Each was run once on 2026-12-25 with
+``RUN_JOBS=4``, on the circuit of this version.
+
+8.1 Crossings
+-------------
+
+``make crossings`` runs the op, startup and loops benches through ``signoff
+sim runs/crossings.toml`` at nine crossings of supply, temperature and
+process, then the op bench with 40 mismatch samples at the four sf and fs
+crossings. The corners: slow_hot (ss, 2.97 V, 125 C, wcs passives),
+fast_cold (ff, 3.63 V, -40 C, bcs), fast_low_hot (ff, 2.97 V, 125 C, bcs),
+ss_bcs and ff_wcs (3.3 V, 27 C, transistors of one corner against passives
+of the other), and sf and fs at 2.97 V and -40 C and at 3.63 V and 125 C.
+
+======================  ========  =========  ==========  ========  =========  ==========
+corner                  vref (V)  idd (uA)   settle (us) peak (V)  pm_error   pm_buffer
+======================  ========  =========  ==========  ========  =========  ==========
+slow_hot                0.6036    29.75      12.04       0.6099    @@SH_E@@   @@SH_B@@
+fast_cold               0.5987    37.57      10.56       0.5987    63.8       71.6
+fast_low_hot            0.5966    35.78      10.44       0.5967    71.2       66.2
+ss_bcs                  0.5987    36.74      10.74       0.6016    68.9       69.3
+ff_wcs                  0.6038    30.66      10.89       0.6055    71.8       78.1
+sf_low_cold             0.6002    33.71      10.69       0.6002    66.2       75.5
+sf_high_hot             0.5993    32.65      11.15       0.6139    73.0       70.1
+fs_low_cold             0.6002    33.68      10.63       0.6002    67.6       76.1
+fs_high_hot             0.5993    32.63      11.15       0.6133    @@FH_E@@   @@FH_B@@
+======================  ========  =========  ==========  ========  =========  ==========
+
+Phase margins are in degrees; the boosting loops gave 85.4 to 86.5 degrees
+at every crossing. In the first run the loops bench found no operating point
+at slow_hot and fs_high_hot (note 1.15); the bench was mended and those two
+corners run again (``signoff sim runs/crossings.toml loops --corner
+slow_hot,fs_high_hot --samples 0``), which gave the figures above.
+
+With 40 mismatch samples the op bench gave:
+
+=============  ==================  ==============
+corner         Vref range (V)      sigma of Vref
+=============  ==================  ==============
+sf_low_cold    0.5888 - 0.6080     4.78 mV
+sf_high_hot    0.5838 - 0.6100     6.33 mV
+fs_low_cold    0.5887 - 0.6081     4.81 mV
+fs_high_hot    0.5837 - 0.6101     6.37 mV
+=============  ==================  ==============
+
+Every sample holds the window, the worst 0.5837 V at fs_high_hot, 13.7 mV
+inside it.
+
+8.2 Process and mismatch together
+---------------------------------
+
+``make process-mc`` runs benches/process_mc.sp in plain ngspice 40 times
+with the seeds 1 to 40 (runs/process_mc.py), because signoff's corners do
+not reach the kit's statistical sections. Each run draws process once and
+mismatch per device at 2.97 V and -40 C, and starts from a 10 us supply
+ramp. All 40 settled and held the window: Vref 0.5906 to 0.6079 V (mean
+0.6003 V, sigma 4.21 mV), settling 10.60 to 10.75 us, peak at most
+0.6080 V.
+
+8.3 Start-up from the low-current state, 1 ms ramp, selects at half supply
+--------------------------------------------------------------------------
+
+``make startup-extras`` runs three benches through ``signoff sim
+runs/startup_extras.toml``.
+
+- startup_low, 40 mismatch samples at slow: the operating point is solved
+  with G held 0.8 V below the supply (an initial condition, at which VA
+  starts near 4.5 mV), then G is released. Every sample reached its working
+  state, in 1.19 to 5.26 us, with a peak of 0.5911 to 0.6169 V. The bench
+  shunts every node with 1 TOhm (``.option rshunt``), without which that
+  operating point fails on a singular matrix.
+- startup with a 1 ms supply ramp at tt, slow and fast: section 2.
+- select_mid at tt, SEL1 and SEL0 at half the supply and EN low: 33.37 uA
+  and Vref 0.6006 V, against 33.37 uA with the pins low (note 1.13).

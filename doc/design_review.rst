@@ -7,10 +7,10 @@
 
 The plan was reviewed before design work by reviewers who read only the
 requirements and the plan, and who worked each case through at its worst
-corner. Their findings, and the cases of a second reading of the plan, are
-given in the table below with the state of the first cut. A row named in the
-last column runs in CI through ``signoff run signoff/bgr.toml`` unless the
-column says otherwise.
+corner. Their findings are given in the table below with the state of the
+design. A row named in the last column runs in CI through ``signoff run
+signoff/bgr.toml`` on the extracted core unless the column says otherwise;
+section 9 of the design notes gives the figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ column says otherwise.
    * - No.
      - Failing case
      - Severity
-     - Fix in the first cut
+     - Fix
      - Covered by
    * - 1
      - One Q1 against eight Q2 instances gives sigma(VBE1 - VBE2) of 3.7 mV
@@ -29,18 +29,19 @@ column says otherwise.
      - high
      - Q1 of 16 and Q2 of 128 separate npn13G2 instances with Nx = 1, as
        instance arrays in bgr_qarray.
-     - vref_window (40 samples, three corners, three temperatures). The
-       bipolars now give 2.3 mV of the spread; the row misses for the error
-       amplifier's offset and is pending (design notes, section 1.8). The
-       model's mismatch terms are pending with the model.
+     - vref_window (40 samples, three corners, three temperatures), met
+       after the error amplifier's rework (row 12). The spread by group is
+       in section 3 of the design notes. The model's mismatch terms are
+       pending with the model.
    * - 2
      - A start-up released at a fixed VA leaves a sample with +3 mV offset at
        -40 C stuck near VA = 0.5 V with Vref near 0.25 V.
      - high
      - bgr_startup compares VA with a replica of 16 npn13G2 units at about
        a tenth of the Q1 current and pulls G down until VA passes it.
-     - startup_mismatch (40 samples, slow), vref_window. The start from the
-       low-current state outside CI has not been run.
+     - startup_mismatch (40 samples, slow), vref_window; the start from the
+       low-current state with 40 samples at slow, ``make startup-extras``
+       outside CI (design notes, section 8).
    * - 3
      - A settling time measured against the run's own end value passes a
        sample that settles at 0.25 V.
@@ -74,9 +75,10 @@ column says otherwise.
      - The 128 units of Q2 load VB far more than the 16 of Q1 load VA, and
        above the node poles the feedback through VA can dominate.
      - medium
-     - No balancing capacitor so far, because the loop-gain probe shows the
-       margin without one (section 2). The probe keeps both sides' loading.
-     - pm_error at every corner.
+     - No balancing capacitor, because the loop-gain probe shows the margin
+       without one (section 4). The probe keeps both sides' loading, and
+       the leak units of row 13 put 128 units' junctions on each diode node.
+     - pm_error at every corner, on the extracted core.
    * - 8
      - 364 op runs of 5 s and 120 test-mode runs of 20 s take 42 minutes on
        two cores.
@@ -89,8 +91,11 @@ column says otherwise.
        draws about 20 uA.
      - low
      - Weak pull-downs of four series 0.3/150 um NMOS on EN, SEL1 and SEL0
-       inside bgr_testdec.
-     - Supply current with the selects at VDD/2, outside CI, not run yet.
+       inside bgr_testdec. The first run with the selects at VDD/2 drew
+       119.5 uA; the select inverters are now gated by EN (design notes,
+       note 1.13).
+     - Supply current with the selects at VDD/2, ``make startup-extras``
+       outside CI (design notes, section 8).
    * - 10
      - A PTAT reading taken as the difference of two codes doubles the
        buffer error.
@@ -106,36 +111,141 @@ column says otherwise.
        own well), which keeps Y higher (1.29 V at tt) and the booster's load
        saturated.
      - pm_boost_a, pm_boost_b, pm_boost_out, vref_window at slow.
-   * - 12
+
+2. Second reading of the plan
+=============================
+
+A second reading of the plan, before the first cut was measured, added the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - A start-up that holds G at VSS lets the mirror charge the 2 pF load
        towards VDD, which could put nearly 3 V on the 1.2 V ADC input
        during a 1 us ramp. No row saw the peak.
      - high
      - The case does not hold for this start-up. Its pull-down on G is a
-       0.45/10 um device of a few microamperes, and Vref peaks at 0.644 V at
-       the fast corner on a 10 us ramp and at 0.643 V on a 1 us ramp.
-     - The start-up measurement refuses a run whose Vref passes 1.2 V, so
-       startup and startup_mismatch fail on it in CI; ``make ramps`` for
-       1 us ramps outside CI. The goal on startup.vref_peak_v is pending,
-       because signoff's goals see only the rows' figures.
-   * - 13
-     - The only configuration is of kind models, so a drawn core with a
+       0.45/10 um device of a few microamperes, so Vref rises with the loop.
+     - vref_peak (at most 1.2 V) at every corner; 1 us ramps with ``make
+       ramps`` and a 1 ms ramp with ``make startup-extras``, outside CI.
+   * - S2
+     - The only configuration was of kind models, so a drawn core with a
        wrong connection would pass every row on the schematic.
      - medium
-     - Not built yet. The drawn core (bgr_qarray, bgr_rarray, bgr_mirror)
-       gets a configuration of kind analog with DRC, LVS and extraction, and
-       the tempco bench then uses its extracted netlist.
-     - Pending until the layout exists.
-   * - 14
-     - Every sample draws mismatch only at fixed tt, ss or ff, so a part
-       with slow PMOS and fast NMOS, or the reverse, is never simulated.
+     - bgr_qarray, bgr_rarray and bgr_mirror are drawn, and each has a
+       configuration of kind analog with DRC, LVS and extraction;
+       signoff/bgr.toml runs every row on their extracted netlists.
+     - signoff/bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml; the
+       planted fault of a Q2 emitter on VA must fail LVS.
+   * - S3
+     - Every sample drew mismatch only at fixed tt, ss or ff, so a part with
+       slow PMOS and fast NMOS, or the reverse, was never simulated.
      - medium
-     - Not built yet. A make target must draw process and mismatch together
-       at 2.97 V and -40 C with fixed seeds, with the sf and fs corners, and
-       check start-up and the Vref window.
-     - Pending until the corners are closed.
+     - A plain ngspice deck takes the kit's statistical sections with fixed
+       seeds at 2.97 V and -40 C, and the sf and fs corners run with 40
+       mismatch samples.
+     - ``make process-mc`` and ``make crossings``, outside CI (design
+       notes, section 8).
 
-2. Loop margins
+3. Review of the first cut
+==========================
+
+The first cut and the revised plan were reviewed once the first cut had
+been measured. The rows keep the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The Vref window missed over mismatch: 3 of 360 runs below 0.570 V
+       (0.5682 V, fast, 125 C), with about 11 mV of spread set by the error
+       amplifier's first stage.
+     - high
+     - Input pair 160/4 um in 16 fingers in weak inversion, load 3/12 um at
+       twice the current and W/L, tail 5.4 uA, second-stage NMOS 6/12 um
+       (design notes, section 3).
+     - vref_window; the spread by group with ``make mismatch-groups``
+       outside CI.
+   * - 13
+     - Collector-substrate leakage lifted Vref by 0.9 to 1.7 mV from 100 to
+       125 C, which gave 31.1 ppm/C at slow.
+     - medium
+     - 112 leak units on VA (collector and base on VA, emitter open), and
+       128 on VREF, which the device currents at 100 and 125 C showed to be
+       the rest of the step (design notes, section 4).
+     - tempco and tempco_stretch, on the extracted bgr_qarray.
+   * - 14
+     - The error loop had 58.4 degrees at slow before any parasitics.
+     - medium
+     - Miller capacitor 35 x 35 um and zero resistor of about 60 kOhm, sized
+       with the new first stage: at least 69 degrees on the schematic.
+     - pm_error on the extracted core.
+   * - 15
+     - A 'tool:' row in the pending list said that signoff could not judge
+       the start-up peak, which was not true.
+     - low
+     - The row vref_peak (at most 1.2 V) in signoff/bgr.toml, and the
+       measurement prints the peak instead of refusing the run.
+     - vref_peak at every corner.
+   * - 16
+     - A shunt on every node (``.option rshunt``) moved Vref by 66 mV at
+       1 GOhm, but it also loads the devices' inner nodes, so it named no
+       net of the design.
+     - low
+     - 1 GOhm on each named net in turn: XB is the most sensitive net, at
+       +0.39 mV, and no net reaches 0.4 mV; the item is closed.
+     - A run outside CI, recorded in the design notes, section 6.
+   * - 17
+     - A larger amplifier load could bring its mirror pole near the
+       crossover and take 15 to 19 degrees of margin.
+     - high
+     - The pair's gm was raised first and the load kept to 36 um2, so the
+       pole stays far above the crossover; load, pair and compensation were
+       sized together.
+     - pm_error and vref_window.
+   * - 18
+     - A 6 mV spread seemed not to fit the window with the plan's 13 mV of
+       nominal spread.
+     - medium
+     - The plan states the measured nominal spread; 6 mV stands as the aim.
+     - vref_window; the spread by corner and temperature in the design
+       notes, section 9.
+   * - 19
+     - The leak units could delay the start-up's release and lift Vref past
+       1.2 V on a fast ramp.
+     - high (as claimed)
+     - The case does not hold: the start-up pulls G down through a weak
+       device, and the peak stays near 0.6 V.
+     - vref_peak at every corner; 1 us ramps with ``make ramps`` outside
+       CI.
+   * - 20
+     - A plain capacitor from G to VDD breaks pm_error or psrr_1k.
+     - medium
+     - No such capacitor. A 27 x 27 um MIM capacitor from VDD to the first
+       stage's mirror node moves G with VDD through the Miller capacitor
+       above the loop's bandwidth (design notes, section 5).
+     - psrr_100k (stretch), psrr_1k and pm_error.
+   * - 21
+     - The logic's flow figures gated nothing.
+     - low
+     - Locked rows logic_route, logic_slack_slow and logic_slack_fast.
+     - Pending until the logic and its flow are built.
+
+4. Loop margins
 ===============
 
 The phase margins of the first cut are given in the following table, from

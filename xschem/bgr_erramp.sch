@@ -13,14 +13,17 @@ C {lab_pin.sym} 120 -280 0 1 {name=p1 lab=VDD}
 C {lab_pin.sym} 80 -250 0 0 {name=p2 lab=VBP}
 C {lab_pin.sym} 120 -220 0 1 {name=p3 lab=TAIL}
 C {lab_pin.sym} 120 -250 0 1 {name=p4 lab=VDD}
-T {2 x the bias diode: 2.7 uA tail} 160 -260 0 0 0.2 0.2 {}
+T {4 x the bias diode: 5.4 uA tail,
+twice the first cut's, for the pair's gm} 160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=M1 l=4u w=160u ng=16 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 20 -180 0 1 {name=p5 lab=TAIL}
 C {lab_pin.sym} -20 -150 0 0 {name=p6 lab=INN}
 C {lab_pin.sym} 20 -120 0 1 {name=p7 lab=D1}
 C {lab_pin.sym} 20 -150 0 1 {name=p8 lab=VDD}
-T {W 8u L 4u: area against offset,
-which reaches Vref times R3/R1 = 4.5} -240 -190 0 0 0.2 0.2 {}
+T {W 160u (16 fingers) L 4u: weak inversion,
+so the pair's gm shrinks the load's share
+of the offset, which reaches Vref times
+R3/R1 = 4.5} -240 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=M2 l=4u w=160u ng=16 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 220 -180 0 1 {name=p9 lab=TAIL}
 C {lab_pin.sym} 180 -150 0 0 {name=p10 lab=INP}
@@ -32,9 +35,10 @@ C {lab_pin.sym} 20 -50 0 1 {name=p13 lab=D1}
 C {lab_pin.sym} -20 -20 0 0 {name=p14 lab=D1}
 C {lab_pin.sym} 20 10 0 1 {name=p15 lab=VSS}
 C {lab_pin.sym} 20 -20 0 1 {name=p16 lab=VSS}
-T {L 8u: a longer load lifts D1
-towards the pair's limit, VA + |VT|;
-its mismatch sets most of the Vref spread} -240 -40 0 0 0.2 0.2 {}
+T {W 3u L 12u: twice the first cut's W/L at
+twice its current keeps its gate voltage and
+the pair's headroom; 36 um2 against offset,
+its mirror pole well above the crossover} -240 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=M4 l=12u w=3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 220 -50 0 1 {name=p17 lab=O1}
 C {lab_pin.sym} 180 -20 0 0 {name=p18 lab=D1}
@@ -47,26 +51,28 @@ C {lab_pin.sym} 520 -230 0 1 {name=p21 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=p22 lab=VBP}
 C {lab_pin.sym} 520 -170 0 1 {name=p23 lab=OUT}
 C {lab_pin.sym} 520 -200 0 1 {name=p24 lab=VDD}
-T {3 x the bias diode: 4 uA} 560 -210 0 0 0.2 0.2 {}
+T {4 x the bias diode: 5.4 uA} 560 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -20 0 0 {name=M6 l=12u w=6u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 520 -50 0 1 {name=p25 lab=OUT}
 C {lab_pin.sym} 480 -20 0 0 {name=p26 lab=O1}
 C {lab_pin.sym} 520 10 0 1 {name=p27 lab=VSS}
 C {lab_pin.sym} 520 -20 0 1 {name=p28 lab=VSS}
-T {W 3u L 8u: same density as M3/M4
-at the second stage current,
-no systematic offset} 560 -40 0 0 0.2 0.2 {}
+T {W 6u L 12u: twice the load's W/L at
+twice a load's current, the same density,
+so no systematic offset} 560 -40 0 0 0.2 0.2 {}
 T {Miller compensation} 780 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CC model=cap_cmim w=35e-6 l=35e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} 800 -230 0 0 {name=p29 lab=OUT}
 C {lab_pin.sym} 800 -170 0 0 {name=p30 lab=CZ}
-T {12u x 12u: loop crossover near
-1.5 MHz for 63 dB at 1 kHz} 840 -210 0 0 0.2 0.2 {}
+T {35u x 35u, about 1.8 pF: sized with
+RZ for at least 62 degrees of error-loop
+margin at every corner} 840 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -60 0 0 {name=RZ w=0.5e-6 l=116e-6 model=rppd body=VSS spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {lab_pin.sym} 800 -90 0 0 {name=p31 lab=CZ}
 C {lab_pin.sym} 800 -30 0 0 {name=p32 lab=O1}
-T {10 kOhm: moves the Miller zero
-out of the right half plane} 840 -70 0 0 0.2 0.2 {}
+T {0.5u x 116u, about 60 kOhm, above
+1/gm of M6: moves the Miller zero
+into the left half plane} 840 -70 0 0 0.2 0.2 {}
 T {supply feed-forward} 780 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 140 0 0 {name=CFF model=cap_cmim w=27e-6 l=27e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {lab_pin.sym} 800 110 0 0 {name=p33 lab=VDD}

@@ -17,7 +17,16 @@ drain and drives the cascode gate, which holds the three currents equal while
 the diode drains move with temperature. A unity-gain buffer behind an analog
 mux lets a production tester read VBE, the PTAT node and Vref at a pad.
 Every MOS device is sg13_hv, the bipolars are npn13G2 units at a 1:8 ratio
-(16 against 128 separate instances), and the resistors are rppd.
+(16 against 128 separate instances), and the resistors are rppd. 112 leak
+units on VA and 128 on VREF, with their emitters open, give each of the three
+nodes the collector-substrate leakage of 128 units, so the leakage at 125 C
+does not reach Vref through the mirror. A capacitor from VDD to the error
+amplifier's mirror node moves G with the supply above the loop's bandwidth,
+for supply rejection at 100 kHz.
+
+The bipolar array, the resistor array and the mirror are drawn in Magic
+(layout/), and every row of signoff/bgr.toml runs on their extracted
+netlists, with the other leaves as transistors.
 
 The signal path is shown below.
 
@@ -28,10 +37,10 @@ The signal path is shown below.
         │ MCA          │ MCB          │ MCO          │
         │              │              │              │
         │             VA             VB            VREF ──► ADC (2 pF)
-        │        Q1 16 units ∥ R2A  Q2 128 units ∥ R2B    R3
-        │                     VPTAT ─ R1 ─ VSS           bgr_qarray, bgr_rarray
+        │        Q1 16 units ∥ R2A  Q2 128 units ∥ R2B    R3 ∥ 128 leak units
+        │        112 leak units       VPTAT ─ R1 ─ VSS    bgr_qarray, bgr_rarray
         │
-        ├─ bgr_erramp: VB (INP), VA (INN) ─► G
+        ├─ bgr_erramp: VB (INP), VA (INN) ─► G, CFF from VDD
         ├─ bgr_startup: pulls G low until VA passes a replica VBE
         └─ bgr_bias: G ─► VBN (booster loads), VBP (amplifier tails)
 
@@ -107,8 +116,9 @@ The test codes are given in the following table.
 ## 4. Use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice,
-Python 3 with `venv`, and `signoff`, the sign-off command installed on the
-machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run`
+Magic, Python 3 with `venv` (the Python environment takes NumPy, pytest and
+KLayout's module from requirements.txt), and `signoff`, the sign-off command
+installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
@@ -119,8 +129,20 @@ On a fresh machine two commands do all the set-up and the work:
 | `make typical` | netlists the leaves, builds the Python environment, runs the op bench at tt (3.3 V, 27 C) and prints Vref and the supply current |
 | `.ci/run` | installs what is missing, builds everything from source, runs the unit tests and `signoff run` on every configuration in signoff/, and prints `signoff/pending` |
 
-`.ci/run` calls `make check`, the test command. `make ramps` runs the start-up
-bench on 1 us supply ramps at every corner, outside CI.
+`.ci/run` calls `make check`, the test command: the unit tests, `signoff run`
+on each configuration in signoff/, and `make margins`, which prints the
+latch-up and wide-line margins of each drawn block.
+
+The runs outside CI are make targets; their figures, with the dates they were
+run, are in doc/design_notes.rst, section 8.
+
+| command | what it runs |
+|---|---|
+| `make crossings` | op, startup and loops at the crossings of supply, temperature and process (runs/crossings.toml), and 40 mismatch samples of op at the sf and fs crossings |
+| `make startup-extras` | the start from the low-current state with 40 samples at slow, a 1 ms supply ramp at tt, slow and fast, and the supply current with the select pins at VDD/2 (runs/startup_extras.toml) |
+| `make process-mc` | 40 draws of process and mismatch together at 2.97 V and -40 C in plain ngspice, each a 10 us ramp judged for settling and the window |
+| `make mismatch-groups` | the Vref spread at tt, 27 and 125 C with the mismatch of one group of devices at a time |
+| `make ramps` | the start-up bench on 1 us supply ramps at tt, slow and fast |
 
 ## 5. Files
 
@@ -130,15 +152,23 @@ The sources are arranged as in the following table.
 |---|---|
 | xschem/ | leaf schematics, one block a file |
 | spice/ | bgr_core.spice and bgr_top.spice, the levels above the leaves |
+| layout/ | Magic scripts of the drawn blocks, the rule-margin script and the helpers that finish and picture a GDS |
+| runs/ | configurations and scripts of the runs outside CI |
 | benches/ | ngspice decks and `measure.py`, which computes their figures |
-| signoff/ | bgr.toml, the locked bgr.limits.toml and the pending list |
-| tests/ | unit tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| signoff/ | bgr.toml and the configurations of the drawn blocks, their locked limits and the pending list |
+| tests/ | unit tests of the measurements and scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes and pictures of the drawn blocks |
 
 ## 6. Open items
 
 The rows and parts not met or not yet built stand in `signoff/pending`, which
-CI prints. The Vref window over mismatch is missed, because the error
-amplifier's first-stage load sets a spread of about 11 mV (doc/design_notes.rst,
-section 1.8). The layout of the core, the Python model, the test-control
-logic, the planted faults and the datasheet come in later steps.
+CI prints: the Python model (model_agreement), the test-control logic and
+its flow (logic_bench, logic_reset, logic_route, logic_slack_slow,
+logic_slack_fast), the planted faults in circuits and in the logic, the
+noise estimate and the datasheet, which come in later steps. Two findings
+about the kit's DRC deck, outside the project, stand there too.
+
+The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
+and temperature. The window row holds with room, but the spread reaches
+6.6 mV at 125 C, where the area mismatch of Q1's 16 units sets most of it
+(doc/design_notes.rst, section 3).
