@@ -195,6 +195,15 @@ within 0.01 ppm/C of runs of the same extracted netlist with ``selft=0``
 on each unit, and the tighter step moved no settled Vref at tt or fast by
 more than 0.01 uV.
 
+signoff/bgr.toml first kept the default ``trtol``. Its first whole run on the
+extracted core (the clean-clone CI run of 2026-12-25 on commit 0d3f508)
+lost six of its transients the same way: one op sample (fast, -40 C,
+sample 8, on the supply ramp) and five test-mode samples (tt 6 and 14, fast
+4, 7 and 21, just after EN rose), each with a time step too small in a leak
+unit on VA (X0 or X383). With ``trtol=1`` the same six decks ran through (op:
+Vref 0.5970 V; test mode at tt, sample 6: pad errors 0.60 to 0.62 mV), each
+taking about a third longer, and bgr.toml now sets it.
+
 1.15 Operating point of the ac benches on the drawn core and at 125 C
 ---------------------------------------------------------------------
 
@@ -526,7 +535,7 @@ of the other), and sf and fs at 2.97 V and -40 C and at 3.63 V and 125 C.
 ======================  ========  =========  ==========  ========  =========  ==========
 corner                  vref (V)  idd (uA)   settle (us) peak (V)  pm_error   pm_buffer
 ======================  ========  =========  ==========  ========  =========  ==========
-slow_hot                0.6036    29.75      12.04       0.6099    @@SH_E@@   @@SH_B@@
+slow_hot                0.6036    29.75      12.04       0.6099    75.3       74.2      
 fast_cold               0.5987    37.57      10.56       0.5987    63.8       71.6
 fast_low_hot            0.5966    35.78      10.44       0.5967    71.2       66.2
 ss_bcs                  0.5987    36.74      10.74       0.6016    68.9       69.3
@@ -534,14 +543,25 @@ ff_wcs                  0.6038    30.66      10.89       0.6055    71.8       78
 sf_low_cold             0.6002    33.71      10.69       0.6002    66.2       75.5
 sf_high_hot             0.5993    32.65      11.15       0.6139    73.0       70.1
 fs_low_cold             0.6002    33.68      10.63       0.6002    67.6       76.1
-fs_high_hot             0.5993    32.63      11.15       0.6133    @@FH_E@@   @@FH_B@@
+fs_high_hot             0.5993    32.63      11.15       0.6133    74.0 (1)   none (2)  
 ======================  ========  =========  ==========  ========  =========  ==========
 
-Phase margins are in degrees; the boosting loops gave 85.4 to 86.5 degrees
-at every crossing. In the first run the loops bench found no operating point
-at slow_hot and fs_high_hot (note 1.15); the bench was mended and those two
-corners run again (``signoff sim runs/crossings.toml loops --corner
-slow_hot,fs_high_hot --samples 0``), which gave the figures above.
+Phase margins are in degrees; the boosting loops gave 85.4 to 86.8 degrees
+at every crossing. The loops figures come from a second run of the loops
+bench alone (``signoff sim runs/crossings.toml loops --corner ... --samples
+0 --out build/sim/crossings_loops``, 2026-12-25), after the bench was mended
+(note 1.15): in the first run the bench found no operating point at
+slow_hot and fs_high_hot. In the second run, fs_high_hot (fs, 3.63 V, 125 C)
+still found no operating point for the three runs with the buffer on, so
+signoff gives that corner no loops figure, and the item stands in the
+pending list:
+
+(1) read from the four runs that did converge (error loop and boosters,
+    74.0 and 86.3 degrees) with the functions of benches/measure.py, not by
+    signoff;
+(2) no operating point; the transient from the supply ramp shows the working
+    state with the buffer on, and at slow_hot, where the bench converged,
+    the buffer's margin is 74.2 degrees.
 
 With 40 mismatch samples the op bench gave:
 
