@@ -266,7 +266,9 @@ startup-extras`` (on the schematic), both run on 2026-12-25.
 ============  ======  ===============  ==================
 corner        ramp    settle_us (us)   vref_peak_v (V)
 ============  ======  ===============  ==================
-@@RAMP10@@
+tt            10 us   10.91            0.6011
+slow          10 us   10.86            0.6026
+fast          10 us   10.99            0.6095
 tt            1 us    3.77             0.6053
 slow          1 us    4.53             0.6027
 fast          1 us    3.54             0.6072
@@ -314,15 +316,14 @@ load's current at twice its W/L, so the stage has no systematic offset. The
 tail and the second stage both carry four times the bias diode's current,
 5.4 uA, within the 40 uA supply row (33.4 uA at tt).
 
-The larger load's mirror pole stays far above the crossover because the
-load's gate area is 36 um2 rather than the 80 um2 of the plan's estimate
-(finding 17 of the review). The Miller capacitor went from 12 x 12 um to
+The load's gate area is 36 um2, against the 80 um2 that the review's
+estimate of a larger load's pole took (finding 17), and the margins below
+stay above 62 degrees. The Miller capacitor went from 12 x 12 um to
 35 x 35 um (about 1.8 pF) and the zero resistor from 10 kOhm to about
 60 kOhm (rppd 0.5 x 116 um). On the schematic, before the supply feed-forward
 capacitor of section 5, the error loop's margin read 82.1 to 84.2 degrees;
-with it, 69.8, 69.3 and 71.0 degrees at tt, slow and fast (loops bench,
-``signoff sim signoff/bgr.toml loops --corner CORNER --samples 0`` on the
-schematic, 2026-12-25). Section 9 gives the margins on the extracted core.
+with it, 69.8, 69.3 and 71.0 degrees at tt, slow and fast (loops bench on
+nominal devices, on the schematic, 2026-12-25). Section 9 gives the margins on the extracted core.
 
 The table of the spread by group of devices comes from ``make
 mismatch-groups`` (runs/mismatch_groups.py), which sets ``mm_ok=0`` on every
@@ -347,8 +348,12 @@ bipolars (npn13G2)                     400      3.29 mV    4.45 mV
 mismatch. "none" means that all 20 samples gave the same Vref to the
 printed digits. The test blocks, unpowered while EN is low, and the four
 capacitors, which carry no DC current, left the op bench's figures unchanged
-(``runs/mismatch_groups.py --groups test,cap``), and signoff declines to
-measure a row whose samples all agree, so the target leaves them out. With
+in a first run of the script that took them too, and signoff declines to
+measure a row whose samples all agree, so the target leaves them out (they
+run when named with ``--groups``). The MOS row comes from a second run with
+``--groups mos``: in the first, that group's folder still held files of an
+interrupted run and signoff refused it, and the script now clears each
+group's folder first. With
 20 samples each sigma is known to about 16 %, which covers the MOS row
 standing below the amplifier's. The sum of squares of the amplifier, mirror,
 resistor and bipolar rows, 5.2 and 6.1 mV, agrees with the row of every
@@ -397,9 +402,9 @@ rejection above the loop's bandwidth needs G to follow VDD. A capacitor from
 VDD to D1, the first stage's mirror node, does that: the supply current into
 D1 is mirrored out of O1 and, through the Miller capacitor, moves G with VDD.
 Its size sets how far G follows, and the best size cancels the mirror's
-source-gate ripple. The attempts, each on the schematic at tt with the psrr
-bench (``signoff sim signoff/bgr.toml psrr --corner tt --samples 0``,
-2026-12-25, on a copy of the amplifier with the capacitor changed):
+source-gate ripple. The attempts, each with the psrr bench at tt on nominal
+devices, on the schematic, with the capacitor changed in a copy of the
+amplifier's netlist (2026-12-25):
 
 ==================  =================
 CFF (MIM, um)       psrr at 100 kHz
@@ -603,3 +608,41 @@ runs/startup_extras.toml``.
 - startup with a 1 ms supply ramp at tt, slow and fast: section 2.
 - select_mid at tt, SEL1 and SEL0 at half the supply and EN low: 33.37 uA
   and Vref 0.6006 V, against 33.37 uA with the pins low (note 1.13).
+
+9. The sign-off run
+===================
+
+The figures below come from the clean-clone run of ``.ci/run`` on commit
+c03d6b0 (2026-12-25), in which ``signoff run signoff/bgr.toml`` simulated
+the bipolar array, the resistor array and the mirror from their extracted
+layouts and the other leaves from their schematics. The README gives every
+row with its room.
+
+Vref over mismatch (40 samples at each corner and temperature):
+
+======  =======  ==================  ==============
+corner  temp     Vref range (V)      sigma of Vref
+======  =======  ==================  ==============
+tt      -40 C    0.5926 - 0.6106     4.13 mV
+tt      27 C     0.5930 - 0.6138     4.72 mV
+tt      125 C    0.5907 - 0.6165     5.73 mV
+slow    -40 C    0.5949 - 0.6131     4.15 mV
+slow    27 C     0.5961 - 0.6170     4.73 mV
+slow    125 C    0.5950 - 0.6208     5.75 mV
+fast    -40 C    0.5912 - 0.6091     4.12 mV
+fast    27 C     0.5912 - 0.6118     4.70 mV
+fast    125 C    0.5880 - 0.6138     5.72 mV
+======  =======  ==================  ==============
+
+Every run holds the window, the nearest 9.2 mV from its upper edge (slow,
+125 C) and 18.0 mV from its lower edge (fast, 125 C), and the spread stays
+below the plan's 6 mV at every corner and temperature. The nominal Vref is
+0.6006, 0.6026 and 0.5966 V at tt, slow and fast.
+
+The box coefficient from -40 to 125 C is 13.68, 13.55 and 21.96 ppm/C at tt,
+slow and fast; the supply rejection is 90.5, 88.4 and 79.5 dB at 1 kHz and
+39.1, 39.7 and 35.5 dB at 100 kHz. The loop margins on the extracted core
+are in the design review, section 4: the error loop has 64.2 degrees at
+slow, against 69.3 degrees on the schematic, so the drawn blocks' parasitics
+take about 5 degrees of it.
+

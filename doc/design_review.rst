@@ -248,26 +248,26 @@ been measured. The rows keep the review's numbering.
 4. Loop margins
 ===============
 
-The phase margins of the first cut are given in the following table, from
-``signoff sim signoff/bgr.toml loops --corner CORNER --samples 0`` on the
-schematic, run on 2026-12-25 (the ``loops4`` runs of the design notes, section 1.4).
-Each margin is read at the loop's unity-gain frequency, given beside it. The
-buffer's figure is the lowest of its three codes. The row limit is 55
-degrees.
+The phase margins are given in the following table, from the clean-clone
+CI run of commit c03d6b0 on 2026-12-25 (``signoff run signoff/bgr.toml``,
+loops bench on nominal devices), with the bipolar array, the resistor array
+and the mirror simulated from their extracted layouts. Each margin is read
+at the loop's unity-gain frequency, given beside it. The buffer's figure is
+the lowest of its three codes. The row limit is 55 degrees.
 
 ==============  ============  ============  ============
 loop            tt            slow          fast
 ==============  ============  ============  ============
-error           62.2 (1.53)   58.4 (1.73)   66.3 (1.25)
-boost A         85.9 (9.81)   86.4 (9.76)   85.3 (9.45)
-boost B         86.1 (9.77)   86.6 (9.72)   85.5 (9.42)
-boost out       85.9 (9.79)   86.4 (9.75)   85.4 (9.44)
-buffer          73.8 (0.96)   79.8 (1.01)   66.2 (0.87)
+error           65.5 (0.62)   64.2 (0.71)   67.7 (0.50)
+boost A         85.4 (10.4)   86.0 (10.3)   84.8 (10.0)
+boost B         85.4 (10.3)   86.0 (10.3)   84.7 (10.0)
+boost out       85.4 (10.4)   86.0 (10.3)   84.7 (10.0)
+buffer          73.7 (0.94)   79.5 (0.99)   66.2 (0.86)
 ==============  ============  ============  ============
 
 Margins are in degrees, unity-gain frequencies in MHz. The error loop has
-the least room, 3.4 degrees at slow, and it is the loop that a balancing
-capacitor on VA would help; the margin holds without one on the schematic,
-but the drawn core's parasitics may take it, so the row is watched again on
-the extracted netlist.
-
+the least room, 9.2 degrees at slow. On the schematic with the same sizes it
+had 69.8, 69.3 and 71.0 degrees (design notes, section 3), so the drawn
+blocks' parasitics take 3 to 5 degrees. No balancing capacitor on VA is
+needed. The crossings outside CI give 63.8 to 75.3 degrees for the error
+loop on the schematic (design notes, section 8.1).

@@ -50,44 +50,56 @@ The signal path is shown below.
 
 ## 2. Results
 
-The table gives the figures of the rows of the specification on the
-schematic (leaf cells as transistors, estimated wire loads), each with the
-run that made it. All figures come from one run of `.ci/run` on a clean clone of commit
-34c94e3 on 2026-12-25, which ran `signoff run signoff/bgr.toml` whole
-(configuration bgr.toml, corners tt, slow and fast) and ended SIGNOFF OPEN.
-That run took 360 s of wall time on eight cores (45 CPU-minutes).
+All figures in the table below come from one run of `.ci/run` on a clean
+clone of commit c03d6b0 on 2026-12-25. It ran `signoff run` on each
+configuration: signoff/bgr.toml (corners tt, slow and fast) ended SIGNOFF
+OPEN, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each ended
+SIGNOFF PASS. The run took 2979 s of wall time on eight cores.
 
-The rows and their worst figures over the corners, mismatch samples and
-temperatures that each row names are given in the following table.
+In signoff/bgr.toml the bipolar array, the resistor array and the mirror
+are simulated from the netlists that signoff extracts from their drawn
+layouts (devices and wire capacitance), and the other leaf cells as
+transistors from their schematics. Each row's worst figure over the
+corners, mismatch samples and temperatures that it names is given below,
+with its place and its room to the limit.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| vref_typ | 0.570 to 0.630 V | 0.6008 V | tt | met |
-| vref_corners | 0.570 to 0.630 V | 0.6028 V (0.5986 V at fast) | slow | met |
-| vref_window | 0.570 to 0.630 V | 0.5682 V, 3 of 360 runs outside | fast, 125 C, sample 28 | missed, pending |
-| tempco | at most 50 ppm/C | 31.1 ppm/C (12.2 at tt) | slow | met |
-| tempco_stretch | at most 30 ppm/C | 31.1 ppm/C | slow | missed (stretch) |
-| startup | at most 20 us | 10.60 us | fast | met |
-| startup_mismatch | at most 20 us | 10.58 us | slow, sample 28 | met |
-| pm_error | at least 55 deg | 58.4 deg | slow | met |
-| pm_boost_a | at least 55 deg | 85.3 deg | fast | met |
-| pm_boost_b | at least 55 deg | 85.5 deg | fast | met |
-| pm_boost_out | at least 55 deg | 85.4 deg | fast | met |
-| pm_buffer | at least 55 deg | 66.2 deg | fast | met |
-| psrr_1k | at least 50 dB | 62.8 dB | fast | met |
-| psrr_100k | at least 30 dB | 22.9 dB | fast | missed (stretch) |
-| idd | at most 40 uA | 29.44 uA | tt | met |
-| pad_vbe | at most 10 mV | 2.43 mV | fast, sample 33 | met |
-| pad_ptat | at most 10 mV | 2.43 mV | fast, sample 33 | met |
-| pad_vref | at most 10 mV | 2.42 mV | fast, sample 33 | met |
-| model_agreement | at most 2 mV | not built | | pending |
-| logic_bench | 0 failures | not built | | pending |
-| logic_reset | 0 unknown outputs | not built | | pending |
+| row | limit | worst | where | room | status |
+|---|---|---|---|---|---|
+| vref_typ | 0.570 to 0.630 V | 0.6006 V | tt | 29.4 mV | met |
+| vref_corners | 0.570 to 0.630 V | 0.5966 V (0.6026 V at slow) | fast | 26.6 mV | met |
+| vref_window | 0.570 to 0.630 V | 0.6208 V (lowest 0.5880 V at fast, 125 C, sample 19) | slow, 125 C, sample 1 | 9.2 mV | met, 360 of 360 runs |
+| tempco | at most 50 ppm/C | 21.96 ppm/C (13.68 at tt, 13.55 at slow) | fast | 28.0 ppm/C | met |
+| tempco_stretch | at most 30 ppm/C | 21.96 ppm/C | fast | 8.0 ppm/C | met (stretch) |
+| startup | at most 20 us | 10.99 us | fast | 9.0 us | met |
+| startup_mismatch | at most 20 us | 10.88 us | slow, sample 23 | 9.1 us | met |
+| vref_peak | at most 1.2 V | 0.6095 V | fast | 0.59 V | met |
+| pm_error | at least 55 deg | 64.2 deg (65.5 at tt, 67.7 at fast) | slow | 9.2 deg | met |
+| pm_boost_a | at least 55 deg | 84.8 deg | fast | 29.8 deg | met |
+| pm_boost_b | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
+| pm_boost_out | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
+| pm_buffer | at least 55 deg | 66.2 deg | fast | 11.2 deg | met |
+| psrr_1k | at least 50 dB | 79.5 dB (90.5 at tt) | fast | 29.5 dB | met |
+| psrr_100k | at least 30 dB | 35.5 dB (39.1 at tt) | fast | 5.5 dB | met (stretch) |
+| idd | at most 40 uA | 33.00 uA | tt | 7.0 uA | met |
+| pad_vbe | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
+| pad_ptat | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
+| pad_vref | at most 10 mV | 2.12 mV | fast, sample 33 | 7.9 mV | met |
+| model_agreement | at most 2 mV | not built | | | pending |
+| logic_bench | 0 failures | not built | | | pending |
+| logic_reset | 0 unknown outputs | not built | | | pending |
+| logic_route | 0 violations | not built | | | pending |
+| logic_slack_slow | at least 0 ns | not built | | | pending |
+| logic_slack_fast | at least 0 ns | not built | | | pending |
 
-Every figure is on the schematic, with the leaf cells as transistors and
-estimated wire loads; none is from a layout yet. The highest Vref during
-start-up, which the ADC input sees, was 0.644 V (fast, 10 us ramp) in the
-same run.
+vref_peak is a row of the project's own in signoff/bgr.toml: the highest
+Vref during start-up, which the ADC input sees, against the ADC's 1.2 V
+supply. The spread of Vref over mismatch is 4.1 to 5.8 mV (one sigma) at
+every corner and temperature of the window row. The tempco row of each drawn
+block's own configuration, with that block extracted and the rest as
+schematics, gave 13.66 to 13.68, 13.55 to 13.56 and 21.94 to 21.96 ppm/C at
+tt, slow and fast. The runs outside CI (crossings, process and mismatch
+together, start-up extras, mismatch by group) are in doc/design_notes.rst,
+section 8.
 
 ## 3. Pins
 
@@ -169,6 +181,10 @@ noise estimate and the datasheet, which come in later steps. Two findings
 about the kit's DRC deck, outside the project, stand there too.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
-and temperature. The window row holds with room, but the spread reaches
-6.6 mV at 125 C, where the area mismatch of Q1's 16 units sets most of it
+and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
+the area mismatch of Q1's 16 units sets most of it, and more at 125 C
 (doc/design_notes.rst, section 3).
+
+At one crossing outside CI (fs, 3.63 V, 125 C) the loops bench finds no
+operating point for its runs with the buffer on; it stands in the pending
+list with the figures of the runs that converged.
