@@ -119,7 +119,10 @@ crossings: netlists python
 
 # Start from the low-current state with mismatch at the slow corner, a 1 ms
 # supply ramp at every corner, and the supply current with the select pins at
-# half the supply. The 1 ms ramp runs 50 us past its end, as the 10 us one does.
+# half the supply, EN low and then EN at half the supply too. The 1 ms ramp
+# runs 50 us past its end, as the 10 us one does. The run with EN at half the
+# supply misses its row (design notes, section 8.3) and stands in the pending
+# list, so this target ends with a failure until the test decoder is mended.
 startup-extras: netlists python
 	@status=0; \
 	signoff sim runs/startup_extras.toml startup_low --corner slow \
@@ -128,6 +131,8 @@ startup-extras: netlists python
 	    --at ramp=1m --at stop=1.05m -j $(RUN_JOBS) --out build/sim/ramp_1ms || status=1; \
 	signoff sim runs/startup_extras.toml select_mid --corner tt \
 	    --samples 0 --out build/sim/select_mid || status=1; \
+	signoff sim runs/startup_extras.toml select_mid --corner tt \
+	    --samples 0 --at en_half=1 --out build/sim/select_mid_en || status=1; \
 	exit $$status
 
 # Process and mismatch drawn together at 2.97 V and -40 C, in plain ngspice,

@@ -10,12 +10,14 @@
 * Supply and pins
 * ------------------------------------------------------------------------------
 * The select pins follow half the supply up its ramp, so that neither stands
-* above VDD while it rises. EN stays low.
+* above VDD while it rises. EN stays low, or with en_half = 1 it follows half
+* the supply as well.
 vsupply  supply 0   pwl(0 0 10u {vdd})
 rsupply  supply vdd 10
 vhalf    half   0   pwl(0 0 10u {vdd/2})
-vlow     low    0   0
-ren      low    en    1k
+.param   en_half = 0
+venpin   enpin  0   pwl(0 0 10u {en_half*vdd/2})
+ren      enpin  en    1k
 rsel1    half   sel1  1k
 rsel0    half   sel0  1k
 

@@ -514,6 +514,15 @@ reads from the farthest point. The script measures both as the rule's text
 reads. Both are findings about the kit's deck, outside the project, and
 stand in the pending list.
 
+Only the three blocks are drawn. The core's top level, the wiring between
+them and the other leaves (VA, VB, VPTAT and VREF between the arrays, the
+mirror and the amplifier, and GM from the mirror to the bias and start-up),
+is not, and bgr_core.spice dropped the estimated wire loads of those nets
+when the blocks' extracted netlists came in. Their wiring outside the
+blocks is therefore in neither the estimate nor the extraction; the old
+estimates were 5 to 30 fF a net. This stands in the pending list until the
+core's top level is drawn.
+
 The planted layout fault tests/faults/qarray_emitter_to_va.patch moves one
 Q2 unit's emitter to VA in a copy of layout/bgr_qarray.tcl, and the LVS item
 of signoff/bgr_qarray.toml must fail on it.
@@ -593,6 +602,12 @@ ramp. All 40 settled and held the window: Vref 0.5906 to 0.6079 V (mean
 0.6003 V, sigma 4.21 mV), settling 10.60 to 10.75 us, peak at most
 0.6080 V.
 
+That the process draw acts was checked once (2026-12-25) with a scratch copy
+of the deck in build/, not kept, in which the mismatch libraries were left
+out: seeds 1, 2 and 3 gave 0.6004, 0.5992 and 0.6010 V, so process alone
+moves Vref by about a millivolt, and seed 1 with mismatch as well gave
+0.5951 V.
+
 8.3 Start-up from the low-current state, 1 ms ramp, selects at half supply
 --------------------------------------------------------------------------
 
@@ -608,6 +623,16 @@ runs/startup_extras.toml``.
 - startup with a 1 ms supply ramp at tt, slow and fast: section 2.
 - select_mid at tt, SEL1 and SEL0 at half the supply and EN low: 33.37 uA
   and Vref 0.6006 V, against 33.37 uA with the pins low (note 1.13).
+- select_mid at tt with EN at half the supply as well (``--at en_half=1``,
+  run once on 2026-12-25 after the others, out to build/sim/select_mid_en):
+  241 uA, against the 40 uA row, with Vref still 0.6006 V. The gating of
+  note 1.13 rests on EN, and EN's own input inverters conduct from rail to
+  rail when EN stands between the rails; the current has not yet been
+  traced device by device. An open EN reads low through its weak pull-down
+  once it has settled, so this is the case of a tester that leaves EN
+  floating near mid-supply. It stands in the pending list; the fix is an EN
+  input that draws no current between the rails (a current-limited first
+  inverter or a Schmitt input).
 
 9. The sign-off run
 ===================

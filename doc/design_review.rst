@@ -95,7 +95,8 @@ section 9 of the design notes gives the figures of that run.
        119.5 uA; the select inverters are now gated by EN (design notes,
        note 1.13).
      - Supply current with the selects at VDD/2, ``make startup-extras``
-       outside CI (design notes, section 8).
+       outside CI (design notes, section 8): 33.37 uA with EN low. With EN
+       at VDD/2 as well the IP draws 241 uA; that case is pending.
    * - 10
      - A PTAT reading taken as the difference of two codes doubles the
        buffer error.

@@ -20,6 +20,9 @@ from rule_margins import MarginError  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "layout", "rule_margins.py")
 
+# The kit's layer numbers are written out again here, from its layer table,
+# rather than taken from rule_margins.py, so that a wrong number in the
+# script makes the test layouts fail.
 ACTIV       = (1, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)

@@ -311,4 +311,8 @@ C {lab_pin.sym} 1180 340 0 1 {name=lSEL0e8 lab=VSS}
 T {EN gates the select inputs: with EN low
 no current flows through an input held
 between the rails, and the NOR3s are held
-off by BUF_ENB anyway} 1200 -10 0 0 0.2 0.2 {}
+off by BUF_ENB anyway. 1u/0.45u and
+0.5u/0.45u, the sizes of the inverter that
+each pair gates: the series NMOS weakens its
+pull-down and lifts its threshold a little,
+and the pins are driven rail to rail} 1200 -10 0 0 0.2 0.2 {}

@@ -185,6 +185,11 @@ and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
 the area mismatch of Q1's 16 units sets most of it, and more at 125 C
 (doc/design_notes.rst, section 3).
 
+With EN held at half the supply (a tester that leaves it floating), the IP
+draws 241 uA, against the 40 uA of the supply row; the EN input is to be
+redrawn. Only the three blocks of the core are drawn, not the wiring of the
+core's top level between them. Both stand in the pending list.
+
 At one crossing outside CI (fs, 3.63 V, 125 C) the loops bench finds no
 operating point for its runs with the buffer on; it stands in the pending
 list with the figures of the runs that converged.
