@@ -638,7 +638,7 @@ runs/startup_extras.toml``.
 ===================
 
 The figures below come from the clean-clone run of ``.ci/run`` on commit
-c03d6b0 (2026-12-25), in which ``signoff run signoff/bgr.toml`` simulated
+b9df2b5 (2026-12-25), in which ``signoff run signoff/bgr.toml`` simulated
 the bipolar array, the resistor array and the mirror from their extracted
 layouts and the other leaves from their schematics. The README gives every
 row with its room.

@@ -250,7 +250,7 @@ been measured. The rows keep the review's numbering.
 ===============
 
 The phase margins are given in the following table, from the clean-clone
-CI run of commit c03d6b0 on 2026-12-25 (``signoff run signoff/bgr.toml``,
+CI run of commit b9df2b5 on 2026-12-25 (``signoff run signoff/bgr.toml``,
 loops bench on nominal devices), with the bipolar array, the resistor array
 and the mirror simulated from their extracted layouts. Each margin is read
 at the loop's unity-gain frequency, given beside it. The buffer's figure is

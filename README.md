@@ -51,10 +51,13 @@ The signal path is shown below.
 ## 2. Results
 
 All figures in the table below come from one run of `.ci/run` on a clean
-clone of commit c03d6b0 on 2026-12-25. It ran `signoff run` on each
+clone of commit b9df2b5 on 2026-12-25. It ran `signoff run` on each
 configuration: signoff/bgr.toml (corners tt, slow and fast) ended SIGNOFF
 OPEN, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each ended
-SIGNOFF PASS. The run took 2979 s of wall time on eight cores.
+SIGNOFF PASS. The run took 2937 s of wall time on eight cores. An earlier
+clean-clone run on commit c03d6b0, whose circuit and benches differ only in
+a schematic comment and an added parameter of a bench outside CI, gave
+the same figures.
 
 In signoff/bgr.toml the bipolar array, the resistor array and the mirror
 are simulated from the netlists that signoff extracts from their drawn
