@@ -145,5 +145,35 @@ process-mc: netlists python
 mismatch-groups: netlists python
 	$(VENV)/bin/python runs/mismatch_groups.py --samples 20 --jobs $(RUN_JOBS) --out build/sim/mm_groups
 
+# ------------------------------------------------------------------------------
+# Noise, model records and datasheet plots
+# ------------------------------------------------------------------------------
+.PHONY: noise model-records plots logic flow
+
+# Output noise of Vref at tt, an estimate from .noise, on the extracted core
+noise: netlists layout python
+	signoff sim runs/noise.toml noise --corner tt --samples 0 --out build/sim/noise
+
+# The model's spread and white noise, against the group runs, the sign-off
+# run's samples and the noise run. RUN is a sign-off run folder.
+RUN ?= build/signoff/bgr
+model-records: python
+	$(VENV)/bin/python model/records.py $(RUN) --noise build/sim/noise
+
+# Datasheet plots from a sign-off run folder and the noise run
+PLOT_LABEL  ?= local run
+NOISE_LABEL ?= local noise run
+PLOTS       ?= vref_temperature psrr startup vref_histogram noise model
+plots: python
+	$(VENV)/bin/python doc/plots/plots.py $(RUN) --run "$(PLOT_LABEL)" \
+	    --noise build/sim/noise --noise-run "$(NOISE_LABEL)" --only $(PLOTS)
+
+# Test-control logic alone: the Icarus bench and the stock flow
+logic: python
+	$(VENV)/bin/python benches/logic.py
+
+flow: python
+	$(VENV)/bin/python flow/run.py
+
 clean:
 	rm -rf build spec

@@ -29,6 +29,13 @@ TESTMODE_SAMPLES = {
     "err_vref_mv": (41.9e-6, "v(vref)"),
 }
 
+# output noise
+NOISE_DENSITIES = {"density_10hz_nv": 10.0, "density_1khz_nv": 1e3, "density_100khz_nv": 100e3}
+NOISE_BAND      = (10.0, 100e3)
+NOISE_SPOT      = 1e3
+NOISE_AGREEMENT = 0.01
+RPPD_MODEL      = "res_rppd"
+
 LOOPS = {
     "error":     ["error"],
     "boost_a":   ["boost_a"],
@@ -107,6 +114,93 @@ def read_number(path):
     if not np.isfinite(value):
         raise MeasureError(f"{path} holds a value that is not finite")
     return value
+
+
+def read_raw(path):
+    """Variable names and values of an ASCII raw file of real vectors, the
+    values as an array of one row per variable. Names may hold spaces and
+    repeat (PSP has two sources named flicker), so they are kept as a list."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    # header
+    header = {}
+    number = 0
+    while number < len(lines) and lines[number] != "Variables:":
+        key, colon, value = lines[number].partition(":")
+        if colon:
+            header[key] = value.strip()
+        number += 1
+    try:
+        count  = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} is not an ASCII raw file with its counts")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {header.get('Flags')!r}, not real")
+    if count < 1 or points < 1:
+        raise MeasureError(f"{path} holds {count} variables of {points} points")
+
+    # variables
+    names = []
+    for index in range(count):
+        number += 1
+        fields = lines[number].split("\t") if number < len(lines) else []
+        if len(fields) < 3 or fields[1].strip() != str(index):
+            raise MeasureError(f"{path} line {number + 1}: not variable {index}")
+        names.append(fields[2])
+    number += 1
+    if number >= len(lines) or lines[number] != "Values:":
+        raise MeasureError(f"{path} line {number + 1}: no Values: after the variables")
+
+    # values, each point opening with its index
+    values = np.empty((count, points))
+    for point in range(points):
+        for index in range(count):
+            number += 1
+            fields = lines[number].split("\t") if number < len(lines) else []
+            if len(fields) != 2 or (index == 0) != (fields[0].strip() == str(point)):
+                raise MeasureError(f"{path} line {number + 1}: not value {index} of point {point}")
+            try:
+                values[index, point] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path} line {number + 1}: not a number: {fields[1]}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return names, values
+
+
+def read_listing(path):
+    """Model or value of each device in ngspice's expanded listing, by name.
+    It is the last field before the first parameter."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    devices = {}
+    for line in lines:
+        number, colon, card = line.partition(" : ")
+        if not colon or not number.strip().isdigit():
+            continue
+        fields = card.split()
+        if not fields or fields[0][0] in ".*":
+            continue
+        before = []
+        for field in fields[1:]:
+            if "=" in field:
+                break
+            before.append(field)
+        if not before:
+            raise MeasureError(f"{path}: device {fields[0]} has no nodes or model")
+        devices[fields[0].lower()] = before[-1].lower()
+    if not devices:
+        raise MeasureError(f"{path} lists no device")
+    return devices
 
 
 def check_working(vref, what):
@@ -229,6 +323,77 @@ def gain_db_at(frequency, response, point):
     return value_at(np.log10(frequency), decibels, np.log10(point))
 
 
+def band_power(frequency, density):
+    """Integral of a power density over the whole scale, each step taken as a
+    power law, as ngspice integrates its noise."""
+    check_scale(frequency, "frequency")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MeasureError("frequency or noise density is not positive")
+    ratio    = frequency[1:] / frequency[:-1]
+    exponent = np.log(density[1:] / density[:-1]) / np.log(ratio)
+    start    = density[:-1] * frequency[:-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        steps = np.where(np.isclose(exponent, -1, rtol=0, atol=1e-9),
+                         start * np.log(ratio),
+                         start * (ratio ** (exponent + 1) - 1) / (exponent + 1))
+    return float(np.sum(steps))
+
+
+def owner(source, devices):
+    """The longest device name that a noise source's name opens with, before
+    an underscore, or None."""
+    cut = len(source)
+    while True:
+        cut = source.rfind("_", 0, cut)
+        if cut < 0:
+            return None
+        if source[:cut] in devices:
+            return source[:cut]
+
+
+def noise_by_device(names, powers, devices, prefix, total_name):
+    """Output noise power of each device, summed over its sources, and the
+    total. ngspice's own sum for a device is wrong for OSDI devices, so it is
+    left out and the sources must add up to the total instead."""
+    total     = None
+    by_device = {}
+    for name, power in zip(names, powers):
+        if name == total_name:
+            total = float(power)
+            continue
+        if not name.startswith(prefix):
+            continue
+        source = name[len(prefix):]
+        if source in devices:
+            continue
+        device = owner(source, devices)
+        if device is None:
+            raise MeasureError(f"noise source {source} belongs to no listed device")
+        if power < 0:
+            raise MeasureError(f"noise source {source} has negative power, {power:.4g}")
+        by_device[device] = by_device.get(device, 0.0) + float(power)
+
+    if total is None:
+        raise MeasureError(f"no {total_name}")
+    if not total > 0:
+        raise MeasureError(f"{total_name} is {total:.4g}, not positive")
+    added = sum(by_device.values())
+    if abs(added - total) > NOISE_AGREEMENT * total:
+        raise MeasureError(f"the sources add up to {added:.6g}, the total is {total:.6g}")
+    return total, by_device
+
+
+def share_pct(total, by_device, picked):
+    """Share of the total from the picked devices, every one of which must
+    have noise sources."""
+    if not picked:
+        raise MeasureError("no device to take the share of")
+    silent = [device for device in picked if device not in by_device]
+    if silent:
+        raise MeasureError(f"{len(silent)} devices have no noise source, {silent[0]} first")
+    return sum(by_device[device] for device in picked) / total * 100
+
+
 # ==============================================================================
 # Figures of each bench
 # ==============================================================================
@@ -296,6 +461,23 @@ def psrr_figures(frequency, vref, vref_op):
     return {name: -gain_db_at(frequency, vref, point) for name, point in PSRR_FREQUENCIES.items()}
 
 
+def noise_figures(frequency, density, vref_op):
+    """Spot densities in nV/sqrt(Hz) and the integral over the band in uV rms
+    from the output noise power density in V^2/Hz."""
+    check_working(vref_op, "noise")
+    check_vectors(frequency, density)
+    low, high = NOISE_BAND
+    if not (np.isclose(frequency[0], low, rtol=1e-6) and np.isclose(frequency[-1], high, rtol=1e-6)):
+        raise MeasureError(f"the spectrum runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not {low:g} to {high:g} Hz")
+    integrated = band_power(frequency, density)
+    figures = {name: np.sqrt(10 ** value_at(np.log10(frequency), np.log10(density), np.log10(point))) * 1e9
+               for name, point in NOISE_DENSITIES.items()}
+    figures["integrated_uv"] = np.sqrt(integrated) * 1e6
+    figures["vref_op_v"] = vref_op
+    return figures
+
+
 def testmode_figures(time, pad, nodes):
     check_vectors(time, pad, *nodes.values())
     figures = {}
@@ -348,6 +530,44 @@ def measure_testmode(folder):
     return testmode_figures(time, pad, dict(zip(names, nodes)))
 
 
+def one_point(path, frequency=None):
+    names, values = read_raw(path)
+    if values.shape[1] != 1:
+        raise MeasureError(f"{path} holds {values.shape[1]} points, not one")
+    values = values[:, 0]
+    if frequency is not None:
+        found = [value for name, value in zip(names, values) if name == "frequency"]
+        if len(found) != 1 or not np.isclose(found[0], frequency, rtol=1e-6):
+            raise MeasureError(f"{path} is not at {frequency:g} Hz")
+    return names, values
+
+
+def measure_noise(folder):
+    path = os.path.join(folder, "noise.txt")
+    frequency, density = pick(read_vectors(path), path, "frequency", "onoise_spectrum")
+    figures = noise_figures(frequency, density, read_number(os.path.join(folder, "noise_op.txt")))
+
+    devices = read_listing(os.path.join(folder, "noise_listing.txt"))
+    rppd    = [device for device, model in devices.items() if model.split(":")[-1] == RPPD_MODEL]
+
+    # band, against the spectrum's own integral
+    names, powers = one_point(os.path.join(folder, "noise_sources.raw"))
+    total, by_device = noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+    integrated = (figures["integrated_uv"] * 1e-6) ** 2
+    if abs(total - integrated) > NOISE_AGREEMENT * total:
+        raise MeasureError(f"ngspice integrates {total:.6g} V^2, the spectrum {integrated:.6g} V^2")
+    figures["rppd_share_pct"] = share_pct(total, by_device, rppd)
+
+    # spot, against the spectrum at the same frequency
+    names, powers = one_point(os.path.join(folder, "noise_sources_1khz.raw"), NOISE_SPOT)
+    total, by_device = noise_by_device(names, powers, devices, "onoise_", "onoise_spectrum")
+    spot = (figures["density_1khz_nv"] * 1e-9) ** 2
+    if abs(total - spot) > NOISE_AGREEMENT * total:
+        raise MeasureError(f"the 1 kHz run gives {total:.6g} V^2/Hz, the spectrum {spot:.6g} V^2/Hz")
+    figures["rppd_share_1khz_pct"] = share_pct(total, by_device, rppd)
+    return figures
+
+
 KINDS = {
     "op":       measure_op,
     "tempco":   measure_tempco,
@@ -355,6 +575,7 @@ KINDS = {
     "loops":    measure_loops,
     "psrr":     measure_psrr,
     "testmode": measure_testmode,
+    "vref_noise": measure_noise,
 }
 
 

@@ -671,3 +671,120 @@ are in the design review, section 4: the error loop has 64.2 degrees at
 slow, against 69.3 degrees on the schematic, so the drawn blocks' parasitics
 take about 5 degrees of it.
 
+
+10. The model of Vref
+=====================
+
+The model (model/vref_model.py) solves the core's three branch equations at
+each temperature. Branch A carries VA/R2A, the Q1 group and the leak of VA,
+branch B carries mirror_b times that current split into VB/R2B, the Q2 group
+on R1 and the leak of VB, and VA - VB is the amplifier's offset. The output
+branch carries mirror_out times branch A's current, less the leak of VREF,
+into R3. With ideal diodes at 1:8, equal strings, no leak, unit ratios and
+no offset, this is exactly Vref = (R3/R2) (VBE1 + (R2/R1) NF VT ln 8), which
+a unit test holds.
+
+The model bench (model/bench.py, the ``model`` bench of signoff/bgr.toml)
+takes every parameter from block simulations at the corner of the run:
+
+=====================  ==========================================================
+parameter              block simulation
+=====================  ==========================================================
+NF and IS of Q1, Q2    bgr_qarray with forced currents of 0.2 to 6 uA, VPTAT held
+                       at ground, fitted within a factor of 2 of the loop's current
+leak of each node      bgr_qarray, the 128 open-emitter units on VREF, 0.05 to 0.9 V
+R1, R2A, R2B, R3       bgr_rarray with forced node voltages
+mirror_b, mirror_out   bgr_mirror with its three boosters and bgr_bias, VA, VB and
+                       VREF held at the model's voltages, gate swept
+offset                 bgr_erramp at the mirror's gate voltage and its bias, input
+                       difference swept by 2 uV steps
+=====================  ==========================================================
+
+The bench then runs the tempco deck itself on the whole IP and prints the
+largest difference. On nominal devices the model agrees within 3.2, 3.1 and
+3.9 uV at tt, slow and fast (``signoff sim signoff/bgr.toml model --corner
+tt,slow,fast`` on the extracted core, 2026-12-25, working tree on commit
+0072217). Without the amplifier's systematic offset (-4.5 to -7.8 uV) the
+difference was 23 to 40 uV, so that term is the largest of the error terms
+on nominal devices. The mirror ratios came out as 1 to nine digits, because
+the three branches share one booster design at the same drain voltage. The
+model's own Vref at 27 C is a row of the project's (model_vref), so that a
+fault in a drawn block shows in the model's prediction as well as in the
+transistors' figures.
+
+Records too long for CI come from ``make model-records`` (model/records.py),
+which reads a sign-off run folder and the noise run. The bipolar spread from
+the kit's 10 % area sigma of each unit, through the model's sensitivities to
+the IS of each group, is 3.71 mV at 27 C and 5.01 mV at 125 C, against
+3.29 and 4.45 mV from the bipolar group run of section 3 (20 samples, about
+16 % uncertainty). The root sum of the squares of the group runs is 5.22 and
+6.05 mV, against 4.72 and 5.73 mV over the 40 samples of the sign-off run of
+b9df2b5 at tt. Run on 2026-12-25 with the model run above.
+
+11. Output noise, an estimate from .noise
+=========================================
+
+``make noise`` runs benches/noise.sp through ``signoff sim runs/noise.toml``
+at tt, 3.3 V and 27 C with the core extracted. The operating point is the
+working one (Vref 0.600623 V), reached by Newton iteration from the guesses.
+The run of 2026-12-25 on the working tree of commit 0072217 gave the
+following densities, which are estimates from .noise:
+
+==========================  ==================
+frequency or band           Vref noise
+==========================  ==================
+10 Hz                       6068 nV/sqrt(Hz)
+1 kHz                       509.5 nV/sqrt(Hz)
+100 kHz                     225.7 nV/sqrt(Hz)
+10 Hz to 100 kHz            84.05 uV rms
+==========================  ==================
+
+MOS flicker noise makes 80 % of the power at 1 kHz. Over the band the error
+amplifier gives 40 % of the power, the mirror 31 %, the resistor array 21 %
+and the bipolar array 8 %. Every rppd device has a noise source, and their
+share is 21.2 % of the integrated power, almost all of it thermal. At 1 kHz
+the rppd devices give 127.6 nV/sqrt(Hz), against 122.3 nV/sqrt(Hz) from the
+model's small-signal equations of the thermal noise of R1, R2A, R2B and R3
+(``make model-records``). ngspice's own per-device total is wrong for the
+OSDI devices, so the bench sums each device's sources and requires them to
+add up to the total within 1 %.
+
+12. Test-control logic and its flow
+===================================
+
+rtl/bgr_testctl.sv holds the decoder's truth table, with S_GND on and the
+buffer off while EN is low, as in the transistor decoder. The Icarus bench
+(benches/logic_tb.sv) checks every pair of the eight pin states in every
+order of pin changes, each state in between against the table and against
+at most one switch on, and 16 reset cases with EN low and each select at x,
+z, 0 and 1, 400 checks in all. The stock flow (flow/run.py) places and
+routes the RTL on the kit's 1.2 V cells in a 95 um die, the smallest for
+which the platform's power grid built, and then OpenSTA times the routed
+block at the slow and fast Liberty corners with a 5 % derate against a 20 ns
+virtual clock with 40 % of it at each side. Both corners read the one
+parasitics file that the kit's extraction rules give. The flow takes about
+42 s. Its figures are in the README.
+
+13. Planted faults
+==================
+
+Each fault is a patch in tests/faults/ that ``signoff run`` applies to a copy
+of the project, with the row that must then fail.
+
+================================  ======================  ========================================
+fault                             row or check            effect
+================================  ======================  ========================================
+Q2 emitter strapped to VA         LVS of bgr_qarray       one unit in the wrong branch
+R1 drawn with four units          model_vref              model's Vref 0.6659 V at tt
+booster B senses XA               pm_boost_b              loop gain of branch B at most 0.0019
+VBE and VREF codes swapped        logic_bench             96 failures
+================================  ======================  ========================================
+
+The booster fault left Vref at 0.6006225 V and the supply current at
+33.00 uA at tt, the same to every printed digit, because booster B then
+copies booster A's gate voltage and branch B sits at the same drain voltage
+anyway. Only the loop probe shows that branch B is no longer regulated, so
+that fault is aimed at pm_boost_b. The R1 fault moves the model's
+prediction, not its agreement, because the model reads R1 from the drawn
+array. Each figure above is from ``signoff sim`` on a patched copy at tt on
+2026-12-25; the sign-off run's own fault check is in the README.

@@ -355,3 +355,181 @@ def test_command_fails_on_garbled_input(tmp_path):
 def test_command_fails_without_its_folder():
     assert run_main("op", None).returncode == 2
     assert run_main("noise", "/tmp").returncode == 2
+
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+def write_raw(path, rows, plotname="Noise Spectral Density Curves - (V^2 or A^2)/Hz"):
+    with open(path, "w") as handle:
+        handle.write(f"Title: * noise\nPlotname: {plotname}\nFlags: real\n"
+                     f"No. Variables: {len(rows)}\nNo. Points: 1\nVariables:\n")
+        for index, (name, _) in enumerate(rows):
+            handle.write(f"\t{index}\t{name}\tvoltage^2\n")
+        handle.write("Values:\n")
+        for index, (_, value) in enumerate(rows):
+            handle.write(f"{' 0' if index == 0 else ''}\t{value:.15e}\n")
+
+
+def case_sources():
+    names, values = measure.read_raw(os.path.join(CASES, "noise_sources.raw"))
+    return names, values[:, 0], measure.read_listing(os.path.join(CASES, "noise_listing.txt"))
+
+
+def test_raw_file_keeps_spaced_and_repeated_names():
+    names, values = measure.read_raw(os.path.join(CASES, "noise_sources.raw"))
+    assert values.shape == (20, 1)
+    assert names[6] == "onoise_total_n.xcore.xr.x0.nr1_body thermal noise"
+    assert values[6, 0] == pytest.approx(1.6e-10)
+    assert names.count("onoise_total_n.xcore.xm1.nsg13_hv_nmos_flicker") == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\t1.600000000000000e-10", "\t1.6e-1O", "not a number"),
+    ("No. Points: 1", "No. Points: 2", "not value"),
+    ("Values:", "Data:", "no Values"),
+    ("Flags: real", "Flags: complex", "not real"),
+    ("No. Variables: 20", "No. Variables: twenty", "counts"),
+])
+def test_garbled_raw_file_fails(tmp_path, old, new, message):
+    text = open(os.path.join(CASES, "noise_sources.raw")).read()
+    assert old in text
+    (tmp_path / "sources.raw").write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasureError, match=message):
+        measure.read_raw(str(tmp_path / "sources.raw"))
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_raw(str(tmp_path / "absent.raw"))
+
+
+def test_listing_gives_each_device_its_model():
+    devices = measure.read_listing(os.path.join(CASES, "noise_listing.txt"))
+    assert devices["n.xcore.xr.x1.nr1"] == "xcore.xr.x1:res_rppd"
+    assert devices["n.xcore.xs.nr1"] == "xcore.xs:rmod_rsil"
+    assert devices["r.rsupply"] == "10"
+    assert not any(name.startswith(".") for name in devices)
+
+
+def test_noise_splits_by_device_without_the_device_sums():
+    names, powers, devices = case_sources()
+    total, by_device = measure.noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+    assert total == pytest.approx(1e-9)
+    assert by_device["n.xcore.xr.x0.nr1"] == pytest.approx(1.9e-10)
+    assert by_device["n.xcore.xm1.nsg13_hv_nmos"] == pytest.approx(4.8e-10)
+    assert by_device["r.rsupply"] == pytest.approx(0.2e-10)
+
+
+def test_rppd_share_leaves_out_other_poly_resistors():
+    names, powers, devices = case_sources()
+    total, by_device = measure.noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+    rppd = [device for device, model in devices.items() if model.endswith(":res_rppd")]
+    assert measure.share_pct(total, by_device, rppd) == pytest.approx(30.0)
+    with pytest.raises(MeasureError, match="no noise source"):
+        measure.share_pct(total, by_device, rppd + ["n.xcore.xr.x2.nr1"])
+
+
+def test_negative_noise_source_fails():
+    names, powers, devices = case_sources()
+    powers = powers.copy()
+    powers[names.index("onoise_total_n.xcore.xm1.nsg13_hv_nmos_idid")] = -0.8e-10
+    with pytest.raises(MeasureError, match="negative"):
+        measure.noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+
+
+def test_sources_that_miss_the_total_fail():
+    names, powers, devices = case_sources()
+    powers = powers.copy()
+    powers[names.index("onoise_total")] = 2e-9
+    with pytest.raises(MeasureError, match="add up"):
+        measure.noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+
+
+def test_source_of_an_unlisted_device_fails():
+    names, powers, devices = case_sources()
+    del devices["q.xcore.xq.qnpn13g2"]
+    with pytest.raises(MeasureError, match="no listed device"):
+        measure.noise_by_device(names, powers, devices, "onoise_total_", "onoise_total")
+
+
+BAND = np.logspace(1, 5, 81)
+
+
+def test_white_noise_densities_and_integral():
+    figures = measure.noise_figures(BAND, np.full(81, 1e-14), 0.6)
+    assert figures["density_1khz_nv"] == pytest.approx(100.0)
+    assert figures["density_100khz_nv"] == pytest.approx(100.0)
+    assert figures["integrated_uv"] == pytest.approx(np.sqrt(1e-14 * (100e3 - 10)) * 1e6)
+    assert figures["vref_op_v"] == pytest.approx(0.6)
+
+
+def test_flicker_noise_integrates_to_a_logarithm():
+    figures = measure.noise_figures(BAND, 1e-10 / BAND, 0.6)
+    assert figures["density_10hz_nv"] == pytest.approx(np.sqrt(1e-11) * 1e9)
+    assert figures["density_1khz_nv"] == pytest.approx(np.sqrt(1e-13) * 1e9)
+    assert figures["integrated_uv"] == pytest.approx(np.sqrt(1e-10 * np.log(1e4)) * 1e6)
+
+
+def test_noise_in_the_other_state_fails():
+    with pytest.raises(MeasureError, match="working state"):
+        measure.noise_figures(BAND, np.full(81, 1e-14), 0.03)
+
+
+def test_noise_band_cut_short_fails():
+    with pytest.raises(MeasureError, match="not 10 to 100000 Hz"):
+        measure.noise_figures(BAND[:-4], np.full(77, 1e-14), 0.6)
+
+
+def noise_folder(folder):
+    """Files of a noise run whose white spectrum integrates to the case's 1e-9 V^2."""
+    density = 1e-9 / (100e3 - 10)
+    write_table(folder / "noise.txt", ["frequency", "onoise_spectrum"], [BAND, np.full(81, density)])
+    (folder / "noise_op.txt").write_text("0.6006\n")
+    for name in ("noise_sources.raw", "noise_listing.txt"):
+        (folder / name).write_text(open(os.path.join(CASES, name)).read())
+    write_raw(folder / "noise_sources_1khz.raw", [
+        ("frequency", 1e3),
+        ("onoise_spectrum", density),
+        ("onoise_n.xcore.xr.x0.nr1_body thermal noise", 0.1 * density),
+        ("onoise_n.xcore.xr.x1.nr1_body thermal noise", 0.05 * density),
+        ("onoise_n.xcore.xm1.nsg13_hv_nmos_flicker", 0.85 * density),
+    ])
+
+
+def test_noise_from_files(tmp_path):
+    noise_folder(tmp_path)
+    figures = measure.measure_noise(str(tmp_path))
+    assert figures["integrated_uv"] == pytest.approx(np.sqrt(1e-9) * 1e6)
+    assert figures["rppd_share_pct"] == pytest.approx(30.0)
+    assert figures["rppd_share_1khz_pct"] == pytest.approx(15.0)
+
+
+def test_noise_run_with_an_unlisted_resistor_fails(tmp_path):
+    noise_folder(tmp_path)
+    write_raw(tmp_path / "noise_sources_1khz.raw", [
+        ("frequency", 1e3),
+        ("onoise_spectrum", 1e-14),
+        ("onoise_n.xcore.xr.x0.nr1_body thermal noise", 1e-14),
+    ])
+    with pytest.raises(MeasureError, match="x1.nr1"):
+        measure.measure_noise(str(tmp_path))
+
+
+def test_noise_totals_that_disagree_fail(tmp_path):
+    noise_folder(tmp_path)
+    write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [BAND, np.full(81, 2e-14)])
+    with pytest.raises(MeasureError, match="integrates"):
+        measure.measure_noise(str(tmp_path))
+
+
+def test_noise_command(tmp_path):
+    noise_folder(tmp_path)
+    result = run_main("vref_noise", tmp_path)
+    assert result.returncode == 0
+    assert "rppd_share_pct = 30\n" in result.stdout
+    (tmp_path / "noise_listing.txt").unlink()
+    result = run_main("vref_noise", tmp_path)
+    assert result.returncode == 1
+    assert "noise_listing.txt" in result.stderr

@@ -131,9 +131,11 @@ The test codes are given in the following table.
 ## 4. Use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice,
-Magic, Python 3 with `venv` (the Python environment takes NumPy, pytest and
-KLayout's module from requirements.txt), and `signoff`, the sign-off command
-installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run`
+Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, KLayout, Python 3 with `venv` (the Python environment takes
+NumPy, SciPy, Matplotlib, pytest and KLayout's module from
+requirements.txt), and `signoff`, the sign-off command installed on the
+machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
@@ -158,6 +160,10 @@ run, are in doc/design_notes.rst, section 8.
 | `make process-mc` | 40 draws of process and mismatch together at 2.97 V and -40 C in plain ngspice, each a 10 us ramp judged for settling and the window |
 | `make mismatch-groups` | the Vref spread at tt, 27 and 125 C with the mismatch of one group of devices at a time |
 | `make ramps` | the start-up bench on 1 us supply ramps at tt, slow and fast |
+| `make noise` | the output noise of Vref at tt, an estimate from .noise on the extracted core (runs/noise.toml) |
+| `make model-records RUN=folder` | the model's Vref spread and white noise against the group runs, a sign-off run's samples and the noise run |
+| `make plots RUN=folder` | the datasheet's plots in doc/plots/ from a sign-off run folder and the noise run |
+| `make logic`, `make flow` | the Icarus bench of the test-control logic, and its run through the stock OpenROAD flow |
 
 ## 5. Files
 
@@ -169,10 +175,13 @@ The sources are arranged as in the following table.
 | spice/ | bgr_core.spice and bgr_top.spice, the levels above the leaves |
 | layout/ | Magic scripts of the drawn blocks, the rule-margin script and the helpers that finish and picture a GDS |
 | runs/ | configurations and scripts of the runs outside CI |
-| benches/ | ngspice decks and `measure.py`, which computes their figures |
+| benches/ | ngspice decks and `measure.py`, which computes their figures, and the Icarus testbench of the test-control logic with its script |
+| model/ | the Python model of Vref, its bench and block decks, and its records of spread and noise |
+| rtl/ | bgr_testctl.sv, the decoder's function in SystemVerilog |
+| flow/ | the stock OpenROAD flow run of the test-control logic, its constraints and timing script |
 | signoff/ | bgr.toml and the configurations of the drawn blocks, their locked limits and the pending list |
 | tests/ | unit tests of the measurements and scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and pictures of the drawn blocks |
+| doc/ | datasheet, design review, design notes, pictures of the drawn blocks, and the datasheet's plots with their script (doc/plots/) |
 
 ## 6. Open items
 
