@@ -49,6 +49,10 @@ class MeasureError(Exception):
     pass
 
 
+class NoCrossover(MeasureError):
+    """A loop whose gain never rises above 1, which has no phase margin."""
+
+
 # ==============================================================================
 # Reading wrdata files
 # ==============================================================================
@@ -297,7 +301,7 @@ def phase_margin(frequency, gain):
         raise MeasureError("frequency is not positive")
     magnitude = np.abs(gain)
     if not magnitude[0] > 1:
-        raise MeasureError(f"|T| starts at {magnitude[0]:.4g}, not above 1")
+        raise NoCrossover(f"|T| starts at {magnitude[0]:.4g}, not above 1")
     below = np.flatnonzero(magnitude < 1)
     if below.size == 0:
         raise MeasureError(f"|T| never falls to 1 up to {frequency[-1]:.4g} Hz")
@@ -433,12 +437,15 @@ def startup_figures(time, vref):
     }
 
 
-def loops_figures(runs):
+def loops_figures(runs, report=None):
     """runs maps each run's name to (frequency, vdriver, vload, iprobe, vref_op).
-    A loop measured in several runs, with several test codes, takes its worst."""
+    A loop measured in several runs, with several test codes, takes its worst.
+    Every loop gives its gain at the lowest frequency. A loop whose gain never
+    rises above 1 has no margin, so its margin and crossover are left out and
+    REPORT, if given, is told why."""
     figures = {}
     for loop, names in LOOPS.items():
-        results = []
+        results, gains, missing = [], [], []
         for name in names:
             if name not in runs:
                 raise MeasureError(f"no run {name}")
@@ -446,9 +453,18 @@ def loops_figures(runs):
             try:
                 check_working(vref_op, f"loop {name}")
                 check_vectors(frequency, vdriver, vload, iprobe)
-                results.append(phase_margin(frequency, loop_gain(vdriver, vload, iprobe)))
+                gain = loop_gain(vdriver, vload, iprobe)
+                gains.append(20 * np.log10(np.abs(gain[0])))
+                results.append(phase_margin(frequency, gain))
+            except NoCrossover as error:
+                missing.append(f"loop {name}: {error}")
             except MeasureError as error:
                 raise MeasureError(f"loop {name}: {error}")
+        figures[f"gain_{loop}_db"] = min(gains)
+        if missing:
+            if report is not None:
+                report("; ".join(missing) + ", so no margin is printed for it")
+            continue
         margin, crossover = min(results)
         figures[f"pm_{loop}_deg"] = margin
         figures[f"fc_{loop}_mhz"] = crossover / 1e6
@@ -513,7 +529,7 @@ def measure_loops(folder):
             path = os.path.join(folder, f"loop_{name}.txt")
             vectors = pick(read_vectors(path), path, "frequency", "vdriver", "vload", "iprobe")
             runs[name] = (*vectors, read_number(os.path.join(folder, f"loop_{name}_op.txt")))
-    return loops_figures(runs)
+    return loops_figures(runs, report=lambda text: print(f"measure.py loops: {text}", file=sys.stderr))
 
 
 def measure_psrr(folder):

@@ -249,6 +249,90 @@ points of all seven loops runs then converged on the extracted core at tt,
 slow and fast, and on the schematic at eight of the nine crossings; section
 8.1 gives the ninth.
 
+1.16 EN input at half the supply
+--------------------------------
+
+With EN, SEL1 and SEL0 held at VDD/2 through 1 kOhm the select_mid bench
+drew 241 uA at tt. EN's input inverter switched near 1.5 V and read 1.65 V
+as high, so the gating of note 1.13 was open and the test buffer was
+powered. An operating point of the same state (240.96 uA) divides the
+current as in the following table.
+
+==========================================  ============
+path                                        current (uA)
+==========================================  ============
+EN input inverter MPBUF_ENB/MNBUF_ENB       43.0
+SEL1 gated inverter                         39.6
+SEL0 gated inverter                         39.6
+NOR3 to S_VBE, SEL1 and SEL0 at mid         24.0
+test buffer, powered (output stage 55.8)    61.3
+core and bias                               33.4
+==========================================  ============
+
+EN now enters a Schmitt stage in which every path from VDD to VSS runs
+through a long device (MNEN_1 0.3/150 um, MPEN_1 0.3/10 um, feedback MNEN_FB
+0.3/80 um and MPEN_FB 0.3/60 um). Both thresholds lie above VDD/2 at every
+corner, so an EN left at mid-supply reads low whichever way it came. The
+stage drives EN_INT through an inverter of long devices, and EN_INT gates
+the select inputs and drives BUF_ENB. EN_INT, BUF_ENB and BUF_EN are switched
+by devices 0.3 um wide and 5 to 20 um long, so that EN_INT rises in 160 ns
+and BUF_ENB falls in 40 ns at tt. BUF_EN is up 0.58 us after the EN edge.
+With 0.45 um inverters behind the stage, the test-mode transient at tt
+stopped on a time step too small in the leak unit X383 of the extracted
+bipolar array as BUF_ENB began to fall. The inner nodes of the stage carry
+estimated wire loads of 1 to 2 fF, without which the stage alone stopped on
+its EN edge at fast. Four attempts were run: every device long with the
+feedback from the stage output (the buffer powered during the supply ramp),
+the feedback from BUF_ENB (1.5 to 2 us late, and up to 45 uA in the next
+inverter at DC), short inner devices with 0.45 um inverters behind (the
+time-step stop above), and the design as built.
+
+The following table gives the runs (``signoff sim``, nominal devices, on
+2026-12-25 with the core extracted), each compared with the same deck run
+with the former decoder.
+
+========================================  ===============================  =========
+run                                       result                           former
+========================================  ===============================  =========
+select_mid tt, en_half=1                  33.46 uA, Vref 0.6006 V          241 uA
+select_mid tt, EN low                     33.37 uA                         33.37 uA
+select_mid slow, en_half=1 and EN low     30.88 and 30.83 uA               not run
+select_mid fast, en_half=1 and EN low     36.14 and 36.01 uA               not run
+op tt                                     0.6006 V, 33.00 uA               same
+testmode tt, slow, fast (worst channel)   0.215, 0.171, 0.332 mV           same
+startup tt, slow, fast                    10.91, 10.86, 10.99 us           same
+========================================  ===============================  =========
+
+A copy of the select_mid bench swept EN from 0 to VDD and back over 100 us
+each way at tt. EN switched at 2.268 V (0.687 VDD) rising and 1.775 V
+(0.538 VDD) falling, and the stage alone gave 0.651 to 0.665 VDD rising and
+0.538 to 0.601 VDD falling over tt, ss at -40 C, ff at 125 C, sf, fs and ff
+at -40 C. While EN read low the supply current stayed within 33.35 to
+33.59 uA, and the decoder drew at most 0.22 uA (88 nA at EN = 1.65 V).
+Currents above 1 uA in the decoder lasted 0.21 us in all, at the switching
+points. Sweeps over 1 ms each way stopped at a switching point on a time
+step too small in Q1[15], as did the former decoder's (at 508.6 us), and
+are not recorded. With EN high and SEL1 and SEL0 at mid the IP draws
+274 uA, of which 180 uA in the decoder's select inputs, which were not
+changed. That is a test-mode state with the selects undriven, outside the
+supply row, which holds with the test path off.
+
+1.17 A lost booster loop with no row to fail
+--------------------------------------------
+
+The planted fault in which booster B senses XA instead of XB was first
+aimed at pm_boost_b. In the clean-clone run of commit 46f7d0d its loop gain
+read 0.0019 (-54 dB) at 100 Hz, so the loops measurement found no crossover
+and printed no figure at all, and the sign-off run's fault check counted the
+row as not measured rather than as failed. No row held the booster's loop
+gain itself, which is what the regulated cascode needs. The loops
+measurement now prints each loop's gain at the lowest frequency, leaves out
+only the margin of a loop that never rises above unity gain, and the
+project's rows boost_gain_a, boost_gain_b and boost_gain_out hold each
+booster to at least 40 dB (48 to 52 dB at tt, slow and fast in that run).
+With the fault, boost_gain_b reads -54.4 dB at tt and fails (``signoff sim``
+on a patched copy, 2026-12-25).
+
 2. Start-up ramps
 =================
 
@@ -623,16 +707,9 @@ runs/startup_extras.toml``.
 - startup with a 1 ms supply ramp at tt, slow and fast: section 2.
 - select_mid at tt, SEL1 and SEL0 at half the supply and EN low: 33.37 uA
   and Vref 0.6006 V, against 33.37 uA with the pins low (note 1.13).
-- select_mid at tt with EN at half the supply as well (``--at en_half=1``,
-  run once on 2026-12-25 after the others, out to build/sim/select_mid_en):
-  241 uA, against the 40 uA row, with Vref still 0.6006 V. The gating of
-  note 1.13 rests on EN, and EN's own input inverters conduct from rail to
-  rail when EN stands between the rails; the current has not yet been
-  traced device by device. An open EN reads low through its weak pull-down
-  once it has settled, so this is the case of a tester that leaves EN
-  floating near mid-supply. It stands in the pending list; the fix is an EN
-  input that draws no current between the rails (a current-limited first
-  inverter or a Schmitt input).
+- select_mid at tt with EN at half the supply as well (``--at en_half=1``):
+  first 241 uA, against the 40 uA row. The EN input was redrawn, and the
+  same run then gave 33.46 uA (note 1.16).
 
 9. The sign-off run
 ===================
@@ -776,7 +853,7 @@ fault                             row or check            effect
 ================================  ======================  ========================================
 Q2 emitter strapped to VA         LVS of bgr_qarray       one unit in the wrong branch
 R1 drawn with four units          model_vref              model's Vref 0.6659 V at tt
-booster B senses XA               pm_boost_b              loop gain of branch B at most 0.0019
+booster B senses XA               boost_gain_b            loop gain of booster B -54.4 dB
 VBE and VREF codes swapped        logic_bench             96 failures
 ================================  ======================  ========================================
 
@@ -784,7 +861,7 @@ The booster fault left Vref at 0.6006225 V and the supply current at
 33.00 uA at tt, the same to every printed digit, because booster B then
 copies booster A's gate voltage and branch B sits at the same drain voltage
 anyway. Only the loop probe shows that branch B is no longer regulated, so
-that fault is aimed at pm_boost_b. The R1 fault moves the model's
+that fault is aimed at the booster's loop gain (note 1.17). The R1 fault moves the model's
 prediction, not its agreement, because the model reads R1 from the drawn
 array. Each figure above is from ``signoff sim`` on a patched copy at tt on
 2026-12-25; the sign-off run's own fault check is in the README.

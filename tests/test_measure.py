@@ -252,6 +252,38 @@ def test_buffer_takes_its_worst_code(order):
     assert figures["pm_error_deg"] > figures["pm_buffer_deg"] + 10
 
 
+def test_loop_gain_at_the_lowest_frequency():
+    poles = dict.fromkeys(measure.LOOPS["buffer"] + ["error", "boost_a", "boost_b", "boost_out"], 8e6)
+    figures = measure.loops_figures(loop_runs(poles))
+    # dc gain 2000 with a pole at 1 kHz, read at 100 Hz
+    expected = 20 * np.log10(2000 / np.sqrt(1 + 0.1 ** 2))
+    assert figures["gain_boost_b_db"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.25), (0.25, 0.5)])
+def test_buffer_gain_takes_its_lowest_code(order):
+    runs = loop_runs(dict.fromkeys(measure.LOOPS["buffer"] + ["error", "boost_a", "boost_b", "boost_out"], 8e6))
+    frequency = runs["buffer_vbe"][0]
+    for name, ratio in zip(["buffer_vbe", "buffer_ptat"], order):
+        vdriver, vload, iprobe, _ = bilateral_probe(frequency, 3000 * ratio, (1e3, 8e6), 0.5)
+        runs[name] = (frequency, vdriver, vload, iprobe, 0.6)
+    figures = measure.loops_figures(runs)
+    assert figures["gain_buffer_db"] == pytest.approx(figures["gain_error_db"] + 20 * np.log10(0.25), abs=0.05)
+
+
+def test_loop_without_gain_keeps_its_gain_and_drops_its_margin():
+    runs = loop_runs(dict.fromkeys(measure.LOOPS["buffer"] + ["error", "boost_a", "boost_b", "boost_out"], 8e6))
+    frequency = runs["boost_b"][0]
+    vdriver, vload, iprobe, _ = bilateral_probe(frequency, 3e-3, (1e3, 8e6), 0.5)
+    runs["boost_b"] = (frequency, vdriver, vload, iprobe, 0.6)
+    reports = []
+    figures = measure.loops_figures(runs, report=reports.append)
+    assert figures["gain_boost_b_db"] == pytest.approx(20 * np.log10(2e-3), abs=0.1)
+    assert "pm_boost_b_deg" not in figures and "fc_boost_b_mhz" not in figures
+    assert "pm_boost_a_deg" in figures
+    assert len(reports) == 1 and "boost_b" in reports[0]
+
+
 def test_loop_in_the_other_state_fails():
     runs = loop_runs(dict.fromkeys(measure.LOOPS["buffer"] + ["error", "boost_a", "boost_b", "boost_out"], 8e6))
     runs["boost_b"] = runs["boost_b"][:4] + (0.05,)

@@ -108,6 +108,9 @@ section 8.
 
 The IP has one supply, one output and four test pins. EN, SEL1 and SEL0 are
 3.3 V CMOS inputs, each with a weak pull-down inside, so an open pin reads low.
+EN enters a Schmitt stage that switches at about 0.69 VDD rising and
+0.54 VDD falling, so an EN left near half the supply reads low and draws
+no current. The pins must be driven rail to rail.
 
 | pin | direction | function |
 |---|---|---|
@@ -185,23 +188,17 @@ The sources are arranged as in the following table.
 
 ## 6. Open items
 
-The rows and parts not met or not yet built stand in `signoff/pending`, which
-CI prints: the Python model (model_agreement), the test-control logic and
-its flow (logic_bench, logic_reset, logic_route, logic_slack_slow,
-logic_slack_fast), the planted faults in circuits and in the logic, the
-noise estimate and the datasheet, which come in later steps. Two findings
-about the kit's DRC deck, outside the project, stand there too.
+The items not met or not yet built stand in `signoff/pending`, which CI
+prints: the datasheet's last tables, the core's top-level wiring, one
+crossing of the loops bench outside CI, and two findings about the kit's
+DRC deck, outside the project.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
 the area mismatch of Q1's 16 units sets most of it, and more at 125 C
 (doc/design_notes.rst, section 3).
 
-With EN held at half the supply (a tester that leaves it floating), the IP
-draws 241 uA, against the 40 uA of the supply row; the EN input is to be
-redrawn. Only the three blocks of the core are drawn, not the wiring of the
-core's top level between them. Both stand in the pending list.
-
-At one crossing outside CI (fs, 3.63 V, 125 C) the loops bench finds no
-operating point for its runs with the buffer on; it stands in the pending
-list with the figures of the runs that converged.
+Only the three blocks of the core are drawn, not the wiring of the core's
+top level between them. At one crossing outside CI (fs, 3.63 V, 125 C) the
+loops bench finds no operating point for its runs with the buffer on; it
+stands in the pending list with the figures of the runs that converged.
