@@ -120,7 +120,9 @@ crossings: netlists python
 # Start from the low-current state with mismatch at the slow corner, a 1 ms
 # supply ramp at every corner, and the supply current with the select pins at
 # half the supply, EN low and then EN at half the supply too. The 1 ms ramp
-# runs 50 us past its end, as the 10 us one does.
+# runs 50 us past its end, as the 10 us one does. The run with EN at half the
+# supply misses its row (design notes, note 1.16) and stands in the pending
+# list, so this target ends with a failure until the EN input is redrawn.
 startup-extras: netlists python
 	@status=0; \
 	signoff sim runs/startup_extras.toml startup_low --corner slow \

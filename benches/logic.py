@@ -15,6 +15,9 @@ ROOT = os.path.dirname(HERE)
 SOURCES = ["rtl/bgr_testctl.sv", "benches/logic_tb.sv"]
 TOP     = "logic_tb"
 
+# 16 reset cases and every order of pin changes between the eight pin states
+CHECKS  = 400
+
 SUMMARY = re.compile(r"^logic_tb summary: checks (\d+) failures (\d+) unknown_outputs (\d+)$")
 
 
@@ -28,7 +31,7 @@ class BenchError(Exception):
 
 def read_summary(text):
     """Failures and unknown outputs from the summary line of logic_tb, which
-    must appear exactly once and follow at least one check."""
+    must appear exactly once and count every check of the bench."""
     found = [SUMMARY.match(line.strip()) for line in text.splitlines()]
     found = [match for match in found if match]
     if len(found) != 1:
@@ -36,6 +39,8 @@ def read_summary(text):
     checks, failures, unknown = (int(group) for group in found[0].groups())
     if checks == 0:
         raise BenchError(f"{TOP} made no checks")
+    if checks != CHECKS:
+        raise BenchError(f"{TOP} made {checks} checks, not {CHECKS}")
     return {"failures": failures, "unknown_outputs": unknown}
 
 

@@ -36,6 +36,9 @@ NOISE_SPOT      = 1e3
 NOISE_AGREEMENT = 0.01
 RPPD_MODEL      = "res_rppd"
 
+# Each loop's gain is read at the start of the loops bench's sweep.
+GAIN_FREQUENCY = 100.0
+
 LOOPS = {
     "error":     ["error"],
     "boost_a":   ["boost_a"],
@@ -301,7 +304,10 @@ def phase_margin(frequency, gain):
         raise MeasureError("frequency is not positive")
     magnitude = np.abs(gain)
     if not magnitude[0] > 1:
-        raise NoCrossover(f"|T| starts at {magnitude[0]:.4g}, not above 1")
+        raise NoCrossover(f"|T| at the lowest frequency is {magnitude[0]:.4g}, not above 1")
+    if not gain[0].real > 0:
+        raise MeasureError(f"T at the lowest frequency is {gain[0]:.4g}, so the loop's "
+                           "feedback is positive there")
     below = np.flatnonzero(magnitude < 1)
     if below.size == 0:
         raise MeasureError(f"|T| never falls to 1 up to {frequency[-1]:.4g} Hz")
@@ -454,6 +460,9 @@ def loops_figures(runs, report=None):
                 check_working(vref_op, f"loop {name}")
                 check_vectors(frequency, vdriver, vload, iprobe)
                 gain = loop_gain(vdriver, vload, iprobe)
+                if not np.isclose(frequency[0], GAIN_FREQUENCY, rtol=0.01):
+                    raise MeasureError(f"the sweep starts at {frequency[0]:.4g} Hz, "
+                                       f"not at {GAIN_FREQUENCY:g} Hz")
                 gains.append(20 * np.log10(np.abs(gain[0])))
                 results.append(phase_margin(frequency, gain))
             except NoCrossover as error:

@@ -269,30 +269,24 @@ test buffer, powered (output stage 55.8)    61.3
 core and bias                               33.4
 ==========================================  ============
 
-EN now enters a Schmitt stage in which every path from VDD to VSS runs
+A Schmitt stage was drawn for EN in which every path from VDD to VSS runs
 through a long device (MNEN_1 0.3/150 um, MPEN_1 0.3/10 um, feedback MNEN_FB
-0.3/80 um and MPEN_FB 0.3/60 um). Both thresholds lie above VDD/2 at every
-corner, so an EN left at mid-supply reads low whichever way it came. The
-stage drives EN_INT through an inverter of long devices, and EN_INT gates
-the select inputs and drives BUF_ENB. EN_INT, BUF_ENB and BUF_EN are switched
-by devices 0.3 um wide and 5 to 20 um long, so that EN_INT rises in 160 ns
-and BUF_ENB falls in 40 ns at tt. BUF_EN is up 0.58 us after the EN edge.
-With 0.45 um inverters behind the stage, the test-mode transient at tt
-stopped on a time step too small in the leak unit X383 of the extracted
-bipolar array as BUF_ENB began to fall. The inner nodes of the stage carry
-estimated wire loads of 1 to 2 fF, without which the stage alone stopped on
-its EN edge at fast. Four attempts were run: every device long with the
-feedback from the stage output (the buffer powered during the supply ramp),
-the feedback from BUF_ENB (1.5 to 2 us late, and up to 45 uA in the next
+0.3/80 um and MPEN_FB 0.3/60 um), with both thresholds above VDD/2, followed
+by an inverter of long devices (EN_INT) that gated the select inputs and
+drove BUF_ENB. Four versions were run: every device long with the feedback
+from the stage output (the buffer was powered during the supply ramp), the
+feedback from BUF_ENB (1.5 to 2 us late, and up to 45 uA in the next
 inverter at DC), short inner devices with 0.45 um inverters behind (the
-time-step stop above), and the design as built.
-
-The following table gives the runs (``signoff sim``, nominal devices, on
-2026-12-25 with the core extracted), each compared with the same deck run
-with the former decoder.
+test-mode transient at tt stopped on a time step too small in the leak unit
+X383 of the extracted bipolar array as BUF_ENB began to fall), and long
+inverters behind with BUF_EN up 0.58 us after the EN edge. The last gave
+the figures below (``signoff sim``, nominal devices, 2026-12-25, select_mid
+through runs/startup_extras.toml on the schematic and the others through
+signoff/bgr.toml with the core extracted), each against the same deck with
+the inverter input.
 
 ========================================  ===============================  =========
-run                                       result                           former
+run                                       Schmitt input                    inverter
 ========================================  ===============================  =========
 select_mid tt, en_half=1                  33.46 uA, Vref 0.6006 V          241 uA
 select_mid tt, EN low                     33.37 uA                         33.37 uA
@@ -303,31 +297,35 @@ testmode tt, slow, fast (worst channel)   0.215, 0.171, 0.332 mV           same
 startup tt, slow, fast                    10.91, 10.86, 10.99 us           same
 ========================================  ===============================  =========
 
-A copy of the select_mid bench swept EN from 0 to VDD and back over 100 us
-each way at tt. EN switched at 2.268 V (0.687 VDD) rising and 1.775 V
-(0.538 VDD) falling, and the stage alone gave 0.651 to 0.665 VDD rising and
-0.538 to 0.601 VDD falling over tt, ss at -40 C, ff at 125 C, sf, fs and ff
-at -40 C. While EN read low the supply current stayed within 33.35 to
-33.59 uA, and the decoder drew at most 0.22 uA (88 nA at EN = 1.65 V).
-Currents above 1 uA in the decoder lasted 0.21 us in all, at the switching
-points. Sweeps over 1 ms each way stopped at a switching point on a time
-step too small in Q1[15], as did the former decoder's (at 508.6 us), and
-are not recorded. With EN high and SEL1 and SEL0 at mid the IP draws
-274 uA, of which 180 uA in the decoder's select inputs, which were not
-changed. That is a test-mode state with the selects undriven, outside the
-supply row, which holds with the test path off.
+EN switched at 0.687 VDD rising and 0.538 VDD falling at tt, and at 0.672
+to 0.708 VDD rising and 0.507 to 0.567 VDD falling over tt, ss, ff, sf and
+fs at -40 and 125 C and 2.97 and 3.63 V, with the decoder alone.
+
+The stage lags a fast supply ramp with EN low, because its pull-up charges
+the feedback gates. On a 1 us ramp at tt BUF_EN and S_VBE followed the
+supply from 0.36 to 0.53 us, up to 1.66 and 1.64 V, where the inverter
+input keeps them at 0.37 and 0.22 V, and on the 10 us ramp S_VBE reached
+the supply near VDD = 1.0 to 1.17 V. In the model bench's tempco run at tt
+(``signoff sim signoff/bgr.toml model``, commit 0dabefd, core extracted),
+the transients at -10, 55 and 100 C then stopped at 3.0 to 3.3 us of the
+ramp on a time step too small in open-emitter leak units of the extracted
+array (X383, X0), where the same deck with the inverter input ran through.
+The decoder was returned to its inverter input, and the case stays in the
+pending list. The fix must hold the stage's nodes at their rails during the
+ramp before its thresholds can be kept.
 
 1.17 A lost booster loop with no row to fail
 --------------------------------------------
 
-The planted fault in which booster B senses XA instead of XB was first
-aimed at pm_boost_b. In the clean-clone run of commit 46f7d0d its loop gain
-read 0.0019 (-54 dB) at 100 Hz, so the loops measurement found no crossover
-and printed no figure at all, and the sign-off run's fault check counted the
-row as not measured rather than as failed. No row held the booster's loop
-gain itself, which is what the regulated cascode needs. The loops
-measurement now prints each loop's gain at the lowest frequency, leaves out
-only the margin of a loop that never rises above unity gain, and the
+The planted fault in which booster B senses XA instead of XB was first aimed
+at pm_boost_b. In the clean-clone run of commit 46f7d0d its loop gain read
+0.0019 (-54 dB) at 100 Hz, so the loops measurement found no crossover and
+printed no figure at all, and the sign-off run's fault check counted the row
+as not measured rather than as failed. No row held the booster's loop gain
+itself, which is what the regulated cascode needs. The loops measurement now
+prints each loop's gain at 100 Hz, the start of the bench's sweep, which it
+checks. It leaves out only the margin of a loop whose gain there is not
+above unity, refuses a loop whose feedback is positive there, and the
 project's rows boost_gain_a, boost_gain_b and boost_gain_out hold each
 booster to at least 40 dB (48 to 52 dB at tt, slow and fast in that run).
 With the fault, boost_gain_b reads -54.4 dB at tt and fails (``signoff sim``
@@ -707,9 +705,12 @@ runs/startup_extras.toml``.
 - startup with a 1 ms supply ramp at tt, slow and fast: section 2.
 - select_mid at tt, SEL1 and SEL0 at half the supply and EN low: 33.37 uA
   and Vref 0.6006 V, against 33.37 uA with the pins low (note 1.13).
-- select_mid at tt with EN at half the supply as well (``--at en_half=1``):
-  first 241 uA, against the 40 uA row. The EN input was redrawn, and the
-  same run then gave 33.46 uA (note 1.16).
+- select_mid at tt with EN at half the supply as well (``--at en_half=1``,
+  out to build/sim/select_mid_en): 241 uA, against the 40 uA row, with Vref
+  still 0.6006 V. EN's input inverters conduct from rail to rail when EN
+  stands between the rails (note 1.16). An open EN reads low through its
+  weak pull-down once it has settled, so this is the case of a tester that
+  leaves EN floating near mid-supply. It stands in the pending list.
 
 9. The sign-off run
 ===================
@@ -781,13 +782,13 @@ The bench then runs the tempco deck itself on the whole IP and prints the
 largest difference. On nominal devices the model agrees within 3.2, 3.1 and
 3.9 uV at tt, slow and fast (``signoff sim signoff/bgr.toml model --corner
 tt,slow,fast`` on the extracted core, 2026-12-25, working tree on commit
-0072217). Without the amplifier's systematic offset (-4.5 to -7.8 uV) the
-difference was 23 to 40 uV, so that term is the largest of the error terms
-on nominal devices. The mirror ratios came out as 1 to nine digits, because
-the three branches share one booster design at the same drain voltage. The
-model's own Vref at 27 C is a row of the project's (model_vref), so that a
-fault in a drawn block shows in the model's prediction as well as in the
-transistors' figures.
+0072217). Without the amplifier's systematic offset (-3.6 to -7.8 uV over
+the three corners) the difference was 23 to 40 uV, so that term is the
+largest of the error terms on nominal devices. The mirror ratios came out as
+1 to nine digits, because the three branches share one booster design at the
+same drain voltage. The model's own Vref at 27 C is a row of the project's
+(model_vref), so that a fault in a drawn block shows in the model's
+prediction as well as in the transistors' figures.
 
 Records too long for CI come from ``make model-records`` (model/records.py),
 which reads a sign-off run folder and the noise run. The bipolar spread from

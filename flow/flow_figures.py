@@ -11,6 +11,7 @@ DRC_ENTRY  = "violation type:"
 
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
 UNTIMED    = re.compile(r"unconstrained endpoint|missing set_(input|output)_delay")
+ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 
 
 class FigureError(Exception):
@@ -80,3 +81,21 @@ def worst_slack(log_path):
     if missing:
         raise FigureError(f"{log_path}: no worst slack {' or '.join(missing)}")
     return min(slacks.values())
+
+
+def check_annotation(log_path):
+    """Every driver of the routed block must carry the parasitics that OpenSTA
+    read, or its slack is that of ideal wires."""
+    counts = {}
+    for line in read_text(log_path).splitlines():
+        match = ANNOTATION.match(line.strip())
+        if match:
+            number, kind = match.groups()
+            if kind in counts:
+                raise FigureError(f"{log_path}: the count of {kind} drivers is printed twice")
+            counts[kind] = int(number)
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise FigureError(f"{log_path}: no count of {kind} drivers")
+        if counts[kind]:
+            raise FigureError(f"{log_path}: {counts[kind]} {kind} drivers")

@@ -13,7 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from flow_figures import FigureError, route_violations, worst_slack  # noqa: E402
+from flow_figures import FigureError, check_annotation, route_violations, worst_slack  # noqa: E402
 
 CONFIG  = os.path.join(HERE, "config.mk")
 SDC     = os.path.join(HERE, "bgr_testctl.sdc")
@@ -98,6 +98,7 @@ def run(folder):
                                   stdout=log, stderr=subprocess.STDOUT, env=environment)
         if done.returncode != 0:
             raise FlowError(f"OpenSTA stopped with {done.returncode} at {corner}, see {log_path}")
+        check_annotation(log_path)
         figures[f"slack_{corner}_ns"] = worst_slack(log_path)
     return figures
 

@@ -25,9 +25,11 @@ DIODE_SWEEP  = "0.2u 6u 0.2u"
 # Currents within this factor of the loop's own are kept for the final fit.
 FIT_WINDOW   = 2.0
 
-# Mirror gate below the supply, and the amplifier's input difference
+# Mirror gate below the supply, and the amplifier's input difference, first
+# coarse over any offset that mismatch or a fault could give, then fine
 GATE_SWEEP   = (2.3, 0.5, 0.002)
-INPUT_SWEEP  = (-1e-3, 1e-3, 2e-6)
+COARSE_INPUT = (50e-3, 100e-6)
+FINE_INPUT   = (400e-6, 1e-6)
 
 OSDI_MODELS  = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
@@ -81,6 +83,15 @@ def tempco_deck(folder):
     return path
 
 
+def check_log(text, deck):
+    """An ngspice log whose analysis stopped or failed, as ngspice words it."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+            raise ModelError(f"{deck}: {line.strip()}")
+
+
 def run_ngspice(deck, folder):
     log = os.path.splitext(deck)[0] + ".log"
     with open(log, "w") as handle:
@@ -90,11 +101,7 @@ def run_ngspice(deck, folder):
         text = handle.read()
     if result.returncode != 0:
         raise ModelError(f"ngspice ended with {result.returncode} on {deck}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered \
-                or "run simulation(s) aborted" in lowered:
-            raise ModelError(f"{deck}: {line.strip()} (see {log})")
+    check_log(text, deck)
 
 
 def columns(path, count):
@@ -199,15 +206,16 @@ def mirror_control(results, supply):
     return "\n".join(lines)
 
 
-def amplifier_control(results, gates):
-    low, high, step = INPUT_SWEEP
+def amplifier_control(results, gates, centres, sweep, name):
+    span, step = sweep
     lines = []
     for celsius, result in results.items():
+        low, high = centres[celsius] - span, centres[celsius] + span
         lines += hold_nodes(celsius, result)
         lines += [f"alter vgate dc={gates[celsius]:.6f}",
-                  f"dc vdiff {low} {high} {step}",
+                  f"dc vdiff {low:.7f} {high:.7f} {step}",
                   "let out_v = v(out)",
-                  f"wrdata amplifier_{celsius} out_v"]
+                  f"wrdata {name}_{celsius} out_v"]
     return "\n".join(lines)
 
 
@@ -233,10 +241,10 @@ def mirror_terms(folder, celsius, branch_current):
     return where, float(ratio_b), float(ratio_out)
 
 
-def amplifier_offset(folder, celsius, gate):
-    """VA - VB at which the amplifier's output stands at the mirror's gate."""
-    difference, out = columns(os.path.join(folder, f"amplifier_{celsius}"), 2)
-    return -crossing(difference, out, gate, f"amplifier at {celsius} C")
+def input_difference(folder, name, celsius, gate):
+    """VB - VA at which the amplifier's output stands at the mirror's gate."""
+    difference, out = columns(os.path.join(folder, f"{name}_{celsius}"), 2)
+    return crossing(difference, out, gate, f"amplifier at {celsius} C")
 
 
 # ==============================================================================
@@ -264,13 +272,18 @@ def main():
     terms = {celsius: mirror_terms(folder, celsius, first[celsius]["i_a"])
              for celsius in TEMPERATURES}
     gates = {celsius: terms[celsius][0] for celsius in TEMPERATURES}
-    run_ngspice(block_deck("mirror", folder, amplifier_control(first, gates), "amplifier_run"),
-                folder)
+
+    centres = dict.fromkeys(TEMPERATURES, 0.0)
+    for name, sweep in (("coarse", COARSE_INPUT), ("amplifier", FINE_INPUT)):
+        control = amplifier_control(first, gates, centres, sweep, name)
+        run_ngspice(block_deck("mirror", folder, control, f"{name}_run"), folder)
+        centres = {celsius: input_difference(folder, name, celsius, gates[celsius])
+                   for celsius in TEMPERATURES}
 
     rows = []
     for celsius, vref_sim in zip(TEMPERATURES, sim_vref):
         _, ratio_b, ratio_out = terms[celsius]
-        offset = amplifier_offset(folder, celsius, gates[celsius])
+        offset = -centres[celsius]
         point, result = predict(parameters[celsius], celsius,
                                 mirror_b=ratio_b, mirror_out=ratio_out, offset=offset)
         rows.append((celsius, vref_sim, result["vref"], point, result))

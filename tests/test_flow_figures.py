@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 
-from flow_figures import FigureError, route_violations, worst_slack  # noqa: E402
+from flow_figures import FigureError, check_annotation, route_violations, worst_slack  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -102,3 +102,19 @@ def test_missing_log_fails(tmp_path):
 def test_garbled_log_fails(tmp_path, text, message):
     with pytest.raises(FigureError, match=message):
         worst_slack(write(tmp_path, "sta.log", text))
+
+
+def test_annotation_of_every_driver_passes(tmp_path):
+    log = write(tmp_path, "sta.log", "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n")
+    check_annotation(log)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Found 3 unannotated drivers.\nFound 0 partially unannotated drivers.\n", "3 unannotated"),
+    ("Found 0 unannotated drivers.\nFound 2 partially unannotated drivers.\n", "2 partially"),
+    ("Found 0 unannotated drivers.\n", "no count of partially"),
+    ("", "no count of unannotated"),
+])
+def test_missing_or_partial_annotation_fails(tmp_path, text, message):
+    with pytest.raises(FigureError, match=message):
+        check_annotation(write(tmp_path, "sta.log", text))

@@ -31,6 +31,7 @@ def test_clean_summary():
     ("logic_tb summary: checks 400 failures x unknown_outputs 0\n", "found 0"),
     ("logic_tb summary: checks 400 failures 0 unknown_outputs 0\n" * 2, "found 2"),
     ("logic_tb summary: checks 0 failures 0 unknown_outputs 0\n", "no checks"),
+    ("logic_tb summary: checks 16 failures 0 unknown_outputs 0\n", "16 checks, not 400"),
 ])
 def test_missing_or_garbled_summary_fails(text, message):
     with pytest.raises(BenchError, match=message):

@@ -233,6 +233,21 @@ def test_loop_that_never_crosses_fails():
         measure.phase_margin(frequency, 100 * np.ones_like(frequency, dtype=complex))
 
 
+def test_positive_feedback_loop_fails():
+    frequency = np.logspace(2, 9, 141)
+    gain = -1000 / (1 + 1j * frequency / 1e3)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.phase_margin(frequency, gain)
+
+
+def test_loop_gain_needs_the_sweep_to_start_at_100_hz():
+    runs = loop_runs(dict.fromkeys(measure.LOOPS["buffer"] + ["error", "boost_a", "boost_b", "boost_out"], 8e6))
+    frequency, vdriver, vload, iprobe, vref_op = runs["boost_a"]
+    runs["boost_a"] = (frequency * 10, vdriver, vload, iprobe, vref_op)
+    with pytest.raises(MeasureError, match="starts at 1000 Hz"):
+        measure.loops_figures(runs)
+
+
 def loop_runs(margins):
     """Runs of every loop, each a two-pole loop whose second pole sets its margin."""
     frequency = np.logspace(2, 9, 141)

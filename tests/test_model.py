@@ -248,3 +248,17 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ModelError):
         bench.environment("SIGNOFF_DIR")
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 3.26e-06, timestep = 1.25e-19: trouble with x383",
+    "tran simulation(s) aborted",
+    "Error: celsius.txt: no such variable.",
+])
+def test_a_stopped_analysis_fails(line):
+    with pytest.raises(ModelError):
+        bench.check_log("Circuit: whole\n" + line + "\nDone\n", "whole.sp")
+
+
+def test_a_clean_log_passes():
+    bench.check_log("Circuit: whole\nNo. of Data Rows : 1234\n", "whole.sp")

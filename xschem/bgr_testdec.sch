@@ -92,18 +92,18 @@ C {lab_pin.sym} 620 250 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 620 220 0 1 {name=l59 lab=VSS}
 T {0.3u/150u: one of four in series} 540 265 0 0 0.2 0.2 {}
 T {---- input inverters ---------------} 1000 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -380 0 0 {name=MPBUF_ENB l=10u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -380 0 0 {name=MPBUF_ENB l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 -350 0 1 {name=l60 lab=BUF_ENB}
-C {lab_pin.sym} 980 -380 0 0 {name=l61 lab=EN_INT}
+C {lab_pin.sym} 980 -380 0 0 {name=l61 lab=EN}
 C {lab_pin.sym} 1020 -410 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1020 -380 0 1 {name=l63 lab=VDD}
-T {0.3u/10u: slow BUF_ENB edges, see note} 940 -335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -260 0 0 {name=MNBUF_ENB l=5u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+T {1u/0.45u: input threshold near 1.5 V} 940 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -260 0 0 {name=MNBUF_ENB l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 -290 0 1 {name=l64 lab=BUF_ENB}
-C {lab_pin.sym} 980 -260 0 0 {name=l65 lab=EN_INT}
+C {lab_pin.sym} 980 -260 0 0 {name=l65 lab=EN}
 C {lab_pin.sym} 1020 -230 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1020 -260 0 1 {name=l67 lab=VSS}
-T {0.3u/5u: slow BUF_ENB edges, see note} 940 -215 0 0 0.2 0.2 {}
+T {0.5u/0.45u: minimum, load is a few gates} 940 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -80 0 0 {name=MPSEL1B l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 -50 0 1 {name=l68 lab=SEL1B}
 C {lab_pin.sym} 980 -80 0 0 {name=l69 lab=SEL1}
@@ -128,18 +128,18 @@ C {lab_pin.sym} 980 340 0 0 {name=l81 lab=SEL0}
 C {lab_pin.sym} 1020 370 0 1 {name=l82 lab=SEL0_LOW}
 C {lab_pin.sym} 1020 340 0 1 {name=l83 lab=VSS}
 T {0.5u/0.45u: minimum, load is a few gates} 940 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 520 0 0 {name=MPBUF_EN l=10u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 520 0 0 {name=MPBUF_EN l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 550 0 1 {name=l84 lab=BUF_EN}
 C {lab_pin.sym} 980 520 0 0 {name=l85 lab=BUF_ENB}
 C {lab_pin.sym} 1020 490 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 1020 520 0 1 {name=l87 lab=VDD}
-T {0.3u/10u: slow BUF_EN edges, see note} 940 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 640 0 0 {name=MNBUF_EN l=5u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+T {1u/0.45u: input threshold near 1.5 V} 940 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 640 0 0 {name=MNBUF_EN l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1020 610 0 1 {name=l88 lab=BUF_EN}
 C {lab_pin.sym} 980 640 0 0 {name=l89 lab=BUF_ENB}
 C {lab_pin.sym} 1020 670 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1020 640 0 1 {name=l91 lab=VSS}
-T {0.3u/5u: slow BUF_EN edges, see note} 940 685 0 0 0.2 0.2 {}
+T {0.5u/0.45u: minimum, load is a few gates} 940 685 0 0 0.2 0.2 {}
 T {---- NOR3 to S_VBE -----------------} 1400 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -380 0 0 {name=MPVBE1 l=0.45u w=1.5u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1420 -350 0 1 {name=l92 lab=VBE_UP1}
@@ -290,25 +290,25 @@ C {lab_pin.sym} 2620 460 0 1 {name=l187 lab=VSS}
 T {0.5u/0.45u: minimum, drives 20 fF} 2540 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -80 0 0 {name=MPSEL1E l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1180 -50 0 1 {name=lSEL1e1 lab=SEL1B}
-C {lab_pin.sym} 1140 -80 0 0 {name=lSEL1e2 lab=EN_INT}
+C {lab_pin.sym} 1140 -80 0 0 {name=lSEL1e2 lab=EN}
 C {lab_pin.sym} 1180 -110 0 1 {name=lSEL1e3 lab=VDD}
 C {lab_pin.sym} 1180 -80 0 1 {name=lSEL1e4 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 40 0 0 {name=MNSEL1E l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1180 10 0 1 {name=lSEL1e5 lab=SEL1_LOW}
-C {lab_pin.sym} 1140 40 0 0 {name=lSEL1e6 lab=EN_INT}
+C {lab_pin.sym} 1140 40 0 0 {name=lSEL1e6 lab=EN}
 C {lab_pin.sym} 1180 70 0 1 {name=lSEL1e7 lab=VSS}
 C {lab_pin.sym} 1180 40 0 1 {name=lSEL1e8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=MPSEL0E l=0.45u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1180 250 0 1 {name=lSEL0e1 lab=SEL0B}
-C {lab_pin.sym} 1140 220 0 0 {name=lSEL0e2 lab=EN_INT}
+C {lab_pin.sym} 1140 220 0 0 {name=lSEL0e2 lab=EN}
 C {lab_pin.sym} 1180 190 0 1 {name=lSEL0e3 lab=VDD}
 C {lab_pin.sym} 1180 220 0 1 {name=lSEL0e4 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 340 0 0 {name=MNSEL0E l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {lab_pin.sym} 1180 310 0 1 {name=lSEL0e5 lab=SEL0_LOW}
-C {lab_pin.sym} 1140 340 0 0 {name=lSEL0e6 lab=EN_INT}
+C {lab_pin.sym} 1140 340 0 0 {name=lSEL0e6 lab=EN}
 C {lab_pin.sym} 1180 370 0 1 {name=lSEL0e7 lab=VSS}
 C {lab_pin.sym} 1180 340 0 1 {name=lSEL0e8 lab=VSS}
-T {EN_INT gates the select inputs: with EN low
+T {EN gates the select inputs: with EN low
 no current flows through an input held
 between the rails, and the NOR3s are held
 off by BUF_ENB anyway. 1u/0.45u and
@@ -316,80 +316,3 @@ off by BUF_ENB anyway. 1u/0.45u and
 each pair gates: the series NMOS weakens its
 pull-down and lifts its threshold a little,
 and the pins are driven rail to rail} 1200 -10 0 0 0.2 0.2 {}
-T {---- EN Schmitt input --------------} 0 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MPEN_1 l=10u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 20 590 0 1 {name=lENP1d lab=EN_PSTACK}
-C {lab_pin.sym} -20 560 0 0 {name=lENP1g lab=EN}
-C {lab_pin.sym} 20 530 0 1 {name=lENP1s lab=VDD}
-C {lab_pin.sym} 20 560 0 1 {name=lENP1b lab=VDD}
-T {0.3u/10u: outweighs MNEN_1 up to 0.65 VDD} -60 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MPEN_2 l=1u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 20 750 0 1 {name=lENP2d lab=EN_INB}
-C {lab_pin.sym} -20 720 0 0 {name=lENP2g lab=EN}
-C {lab_pin.sym} 20 690 0 1 {name=lENP2s lab=EN_PSTACK}
-C {lab_pin.sym} 20 720 0 1 {name=lENP2b lab=VDD}
-T {0.3u/1u: short, keeps EN_INB light} -60 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MNEN_2 l=1u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 20 850 0 1 {name=lENN2d lab=EN_INB}
-C {lab_pin.sym} -20 880 0 0 {name=lENN2g lab=EN}
-C {lab_pin.sym} 20 910 0 1 {name=lENN2s lab=EN_NSTACK}
-C {lab_pin.sym} 20 880 0 1 {name=lENN2b lab=VSS}
-T {0.3u/1u: short, keeps EN_INB light} -60 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MNEN_1 l=150u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 20 1010 0 1 {name=lENN1d lab=EN_NSTACK}
-C {lab_pin.sym} -20 1040 0 0 {name=lENN1g lab=EN}
-C {lab_pin.sym} 20 1070 0 1 {name=lENN1s lab=VSS}
-C {lab_pin.sym} 20 1040 0 1 {name=lENN1b lab=VSS}
-T {0.3u/150u: weak, crowbar about 0.5 uA at most} -60 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 640 0 0 {name=MPEN_FB l=60u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 320 670 0 1 {name=lENPFd lab=VSS}
-C {lab_pin.sym} 280 640 0 0 {name=lENPFg lab=EN_INB}
-C {lab_pin.sym} 320 610 0 1 {name=lENPFs lab=EN_PSTACK}
-C {lab_pin.sym} 320 640 0 1 {name=lENPFb lab=VDD}
-T {0.3u/60u: falling threshold 0.54-0.60 VDD} 240 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 960 0 0 {name=MNEN_FB l=80u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 320 930 0 1 {name=lENNFd lab=VDD}
-C {lab_pin.sym} 280 960 0 0 {name=lENNFg lab=EN_INB}
-C {lab_pin.sym} 320 990 0 1 {name=lENNFs lab=EN_NSTACK}
-C {lab_pin.sym} 320 960 0 1 {name=lENNFb lab=VSS}
-T {0.3u/80u: rising threshold 0.65-0.67 VDD} 240 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 640 0 0 {name=MPEN_INT l=20u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 620 670 0 1 {name=lENPId lab=EN_INT}
-C {lab_pin.sym} 580 640 0 0 {name=lENPIg lab=EN_INB}
-C {lab_pin.sym} 620 610 0 1 {name=lENPIs lab=VDD}
-C {lab_pin.sym} 620 640 0 1 {name=lENPIb lab=VDD}
-T {0.3u/20u: long, slows the EN_INT edges} 540 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MNEN_INT l=10u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {lab_pin.sym} 620 770 0 1 {name=lENNId lab=EN_INT}
-C {lab_pin.sym} 580 800 0 0 {name=lENNIg lab=EN_INB}
-C {lab_pin.sym} 620 830 0 1 {name=lENNIs lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=lENNIb lab=VSS}
-T {0.3u/10u: long, under 1 uA while EN_INB moves} 540 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 560 0 0 {name=CWNSTACK model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 530 0 1 {name=lCWNp lab=EN_NSTACK}
-C {lab_pin.sym} 900 590 0 1 {name=lCWNm lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 720 0 0 {name=CWPSTACK model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 690 0 1 {name=lCWPp lab=EN_PSTACK}
-C {lab_pin.sym} 900 750 0 1 {name=lCWPm lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 880 0 0 {name=CWINB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 850 0 1 {name=lCWIp lab=EN_INB}
-C {lab_pin.sym} 900 910 0 1 {name=lCWIm lab=VSS}
-T {wire loads, estimated} 840 935 0 0 0.2 0.2 {}
-T {The Schmitt stage draws under 0.6 uA at any EN,
-because every path from VDD to VSS runs through
-a long device. Both thresholds lie above VDD/2,
-so an EN left at mid-supply reads low whichever
-way it came, and EN_INT, BUF_ENB and BUF_EN stay
-at the rails.
-
-The wire loads on its inner nodes are kept because
-without them the stage alone stopped on a time step
-too small at its EN edge at fast.
-
-Note: EN_INT, BUF_ENB and BUF_EN are switched by
-long devices, so that at tt EN_INT rises in 160 ns
-and BUF_ENB falls in 40 ns (10-90 %), BUF_EN being
-up 0.58 us after EN. With 0.45u inverters there the
-test-mode transient at tt stopped on a time step too
-small in a leak unit of the extracted bipolar array
-(X383, open emitter) as BUF_ENB began to fall.} 300 1100 0 0 0.2 0.2 {}

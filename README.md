@@ -108,9 +108,8 @@ section 8.
 
 The IP has one supply, one output and four test pins. EN, SEL1 and SEL0 are
 3.3 V CMOS inputs, each with a weak pull-down inside, so an open pin reads low.
-EN enters a Schmitt stage that switches at about 0.69 VDD rising and
-0.54 VDD falling, so an EN left near half the supply reads low and draws
-no current. The pins must be driven rail to rail.
+The pins must be driven rail to rail: with EN held near half the supply the
+IP draws 241 uA (doc/design_notes.rst, note 1.16).
 
 | pin | direction | function |
 |---|---|---|
@@ -195,10 +194,13 @@ DRC deck, outside the project.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
-the area mismatch of Q1's 16 units sets most of it, and more at 125 C
+the area mismatch of the bipolar units is its largest part, about a third
+of the variance at 27 C and nearly half at 125 C in the group runs
 (doc/design_notes.rst, section 3).
 
-Only the three blocks of the core are drawn, not the wiring of the core's
-top level between them. At one crossing outside CI (fs, 3.63 V, 125 C) the
+With EN held at half the supply (a tester that leaves it floating), the IP
+draws 241 uA, against the 40 uA of the supply row; the EN input is to be
+redrawn. Only the three blocks of the core are drawn, not the wiring of the
+core's top level between them. At one crossing outside CI (fs, 3.63 V, 125 C) the
 loops bench finds no operating point for its runs with the buffer on; it
 stands in the pending list with the figures of the runs that converged.
