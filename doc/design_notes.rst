@@ -303,16 +303,18 @@ fs at -40 and 125 C and 2.97 and 3.63 V, with the decoder alone.
 
 The stage lags a fast supply ramp with EN low, because its pull-up charges
 the feedback gates. On a 1 us ramp at tt BUF_EN and S_VBE followed the
-supply from 0.36 to 0.53 us, up to 1.66 and 1.64 V, where the inverter
-input keeps them at 0.37 and 0.22 V, and on the 10 us ramp S_VBE reached
-the supply near VDD = 1.0 to 1.17 V. In the model bench's tempco run at tt
-(``signoff sim signoff/bgr.toml model``, commit 0dabefd, core extracted),
-the transients at -10, 55 and 100 C then stopped at 3.0 to 3.3 us of the
-ramp on a time step too small in open-emitter leak units of the extracted
-array (X383, X0), where the same deck with the inverter input ran through.
-The decoder was returned to its inverter input, and the case stays in the
-pending list. The fix must hold the stage's nodes at their rails during the
-ramp before its thresholds can be kept.
+supply from 0.36 to 0.53 us, up to 1.66 and 1.64 V, where the inverter input
+keeps them at 0.37 and 0.22 V, and on the 10 us ramp S_VBE reached the
+supply near VDD = 1.0 to 1.17 V, in copies of the start-up bench on the
+core's schematic that saved the decoder's outputs (2026-12-25, not kept).
+In the model bench's tempco run at tt
+(``signoff sim signoff/bgr.toml model``, working tree on commit 0dabefd,
+core extracted), the transients at -10, 55 and 100 C then stopped at 3.0 to
+3.3 us of the ramp on a time step too small in open-emitter leak units of
+the extracted array (X383, X0), where the same deck with the inverter input
+ran through. The decoder was returned to its inverter input, and the case
+stays in the pending list. The fix must hold the stage's nodes at their
+rails during the ramp before its thresholds can be kept.
 
 1.17 A lost booster loop with no row to fail
 --------------------------------------------
@@ -396,7 +398,8 @@ gm(pair)/gm(load). The load's W/L went up by the same factor as its current
 while its area went from 8 to 36 um2. The second stage's NMOS carries twice a
 load's current at twice its W/L, so the stage has no systematic offset. The
 tail and the second stage both carry four times the bias diode's current,
-5.4 uA, within the 40 uA supply row (33.4 uA at tt).
+5.4 uA, within the 40 uA supply row (33.37 uA at tt on the schematic,
+33.00 uA on the extracted core in the sign-off run).
 
 The load's gate area is 36 um2, against the 80 um2 that the review's
 estimate of a larger load's pole took (finding 17), and the margins below
@@ -716,7 +719,8 @@ runs/startup_extras.toml``.
 ===================
 
 The figures below come from the clean-clone run of ``.ci/run`` on commit
-b9df2b5 (2026-12-25), in which ``signoff run signoff/bgr.toml`` simulated
+ee2f6ef (2026-12-25), which gave the same figures as the earlier runs of
+b9df2b5 and 46f7d0d, and in which ``signoff run signoff/bgr.toml`` simulated
 the bipolar array, the resistor array and the mirror from their extracted
 layouts and the other leaves from their schematics. The README gives every
 row with its room.
@@ -739,7 +743,8 @@ fast    125 C    0.5880 - 0.6138     5.72 mV
 
 Every run holds the window, the nearest 9.2 mV from its upper edge (slow,
 125 C) and 18.0 mV from its lower edge (fast, 125 C), and the spread stays
-below the plan's 6 mV at every corner and temperature. The nominal Vref is
+below the plan's 6 mV at every corner and temperature of this run (the
+crossings of section 8.1 reach 6.37 mV). The nominal Vref is
 0.6006, 0.6026 and 0.5966 V at tt, slow and fast.
 
 The box coefficient from -40 to 125 C is 13.68, 13.55 and 21.96 ppm/C at tt,
@@ -782,7 +787,8 @@ The bench then runs the tempco deck itself on the whole IP and prints the
 largest difference. On nominal devices the model agrees within 3.2, 3.1 and
 3.9 uV at tt, slow and fast (``signoff sim signoff/bgr.toml model --corner
 tt,slow,fast`` on the extracted core, 2026-12-25, working tree on commit
-0072217). Without the amplifier's systematic offset (-3.6 to -7.8 uV over
+0072217), and within 3.1, 3.4 and 4.3 uV, each worst at 125 C, in the
+clean-clone run of commit ee2f6ef. Without the amplifier's systematic offset (-3.6 to -7.8 uV over
 the three corners) the difference was 23 to 40 uV, so that term is the
 largest of the error terms on nominal devices. The mirror ratios came out as
 1 to nine digits, because the three branches share one booster design at the
@@ -796,8 +802,9 @@ the kit's 10 % area sigma of each unit, through the model's sensitivities to
 the IS of each group, is 3.71 mV at 27 C and 5.01 mV at 125 C, against
 3.29 and 4.45 mV from the bipolar group run of section 3 (20 samples, about
 16 % uncertainty). The root sum of the squares of the group runs is 5.22 and
-6.05 mV, against 4.72 and 5.73 mV over the 40 samples of the sign-off run of
-b9df2b5 at tt. Run on 2026-12-25 with the model run above.
+6.05 mV, against 4.72 and 5.73 mV over the 40 samples of the sign-off run at
+tt. These figures come from ``make model-records`` on the folder of the
+clean-clone run of commit ee2f6ef (2026-12-25).
 
 11. Output noise, an estimate from .noise
 =========================================
@@ -805,8 +812,8 @@ b9df2b5 at tt. Run on 2026-12-25 with the model run above.
 ``make noise`` runs benches/noise.sp through ``signoff sim runs/noise.toml``
 at tt, 3.3 V and 27 C with the core extracted. The operating point is the
 working one (Vref 0.600623 V), reached by Newton iteration from the guesses.
-The run of 2026-12-25 on the working tree of commit 0072217 gave the
-following densities, which are estimates from .noise:
+The runs of 2026-12-25 on the working tree of commit 0072217 and on commit
+ee2f6ef gave the same densities, which are estimates from .noise:
 
 ==========================  ==================
 frequency or band           Vref noise

@@ -31,8 +31,9 @@ section 9 of the design notes gives the figures of that run.
        instance arrays in bgr_qarray.
      - vref_window (40 samples, three corners, three temperatures), met
        after the error amplifier's rework (row 12). The spread by group is
-       in section 3 of the design notes. The model's mismatch terms are
-       pending with the model.
+       in section 3 of the design notes. The model's bipolar spread from
+       the kit's 10 % per unit is 3.71 mV at 27 C (design notes, section
+       10).
    * - 2
      - A start-up released at a fixed VA leaves a sample with +3 mV offset at
        -40 C stuck near VA = 0.5 V with Vref near 0.25 V.
@@ -62,15 +63,16 @@ section 9 of the design notes gives the figures of that run.
        200 ppm/C with the kit's card.
      - medium
      - R1, R2 and R3 from one rppd unit, sized from the card's VBE at the
-       array's unit currents. Vref is 0.6008 V at tt.
+       array's unit currents. Vref is 0.6006 V at tt in the sign-off run.
      - tempco, vref_corners.
    * - 6
      - A model that leaves out NF = 1.018 and the real diode currents misses
        by 4.3 to 4.9 mV against a 2 mV limit.
      - medium
-     - Not built yet. The model must take VBE1 - VBE2 and VBE1 at the
-       currents that the loop sets, with NF.
-     - model_agreement, pending.
+     - The model fits NF and IS of each diode group from bgr_qarray at the
+       currents that the loop sets, at every temperature and corner
+       (design notes, section 10).
+     - model_agreement, met within 0.004 mV.
    * - 7
      - The 128 units of Q2 load VB far more than the 16 of Q1 load VA, and
        above the node poles the feedback through VA can dominate.
@@ -244,13 +246,14 @@ been measured. The rows keep the review's numbering.
      - The logic's flow figures gated nothing.
      - low
      - Locked rows logic_route, logic_slack_slow and logic_slack_fast.
-     - Pending until the logic and its flow are built.
+     - The three rows, met in the sign-off run (README).
 
 4. Loop margins
 ===============
 
 The phase margins are given in the following table, from the clean-clone
-CI run of commit b9df2b5 on 2026-12-25 (``signoff run signoff/bgr.toml``,
+CI run of commit b9df2b5 on 2026-12-25, which the run of ee2f6ef repeated
+to every printed digit (``signoff run signoff/bgr.toml``,
 loops bench on nominal devices), with the bipolar array, the resistor array
 and the mirror simulated from their extracted layouts. Each margin is read
 at the loop's unity-gain frequency, given beside it. The buffer's figure is
@@ -272,3 +275,83 @@ had 69.8, 69.3 and 71.0 degrees (design notes, section 3), so the drawn
 blocks' parasitics take 3 to 5 degrees. No balancing capacitor on VA is
 needed. The crossings outside CI give 63.8 to 75.3 degrees for the error
 loop on the schematic (design notes, section 8.1).
+
+5. Review of the model, the logic and the planted faults
+========================================================
+
+The model, the test-control logic with its flow, the planted faults, the
+booster gain rows and a Schmitt input for EN were reviewed before the last
+clean-clone run, by working cases through them on the stored figures of run
+46f7d0d and on short runs of the decoder alone and of the core's schematic.
+The rows continue the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The model's offset sweep spanned only 1 mV, so an amplifier offset
+       above 1 mV (a mismatch sample or a fault in bgr_erramp) stopped the
+       model bench instead of moving its figure.
+     - medium
+     - A coarse sweep over 50 mV, then a fine one of 1 uV steps around its
+       crossing.
+     - model_agreement and model_vref at every corner.
+   * - 23
+     - The phase margin of a loop with positive feedback, T = -1000/(1 +
+       jf/1 kHz), read 270 degrees and passed every margin row, and the
+       booster gain rows read only the magnitude.
+     - medium
+     - The loops measurement refuses a loop whose T at the lowest
+       frequency has no positive real part, and checks that the sweep starts
+       at 100 Hz, where the gain is read.
+     - Unit tests of benches/measure.py; every pm row.
+   * - 24
+     - The Schmitt input for EN lagged a 1 us supply ramp and turned the
+       VBE switch and the buffer enable on up to 1.66 V while EN was low.
+     - low
+     - The Schmitt input was not kept, because in the model bench's tempco
+       run it also stopped three of twelve transients (design notes, note
+       1.16). EN at half the supply stays pending.
+     - Pending item select-en-mid.
+   * - 25
+     - The thresholds of that Schmitt input in its note were those of a
+       narrower set of corners.
+     - low
+     - The note gives the range over all process corners, both supply
+       limits and both temperature limits.
+     - Design notes, note 1.16.
+   * - 26
+     - The routed logic's slack would have been that of ideal wires had its
+       parasitics failed to annotate.
+     - low
+     - The timing script reports the annotation, and the flow script fails
+       on any unannotated or partly annotated driver. Hold slack is 16 ns
+       plus the path, because the same I/O delays stand for early and late
+       arrival, so setup binds.
+     - logic_slack_slow and logic_slack_fast; unit tests of
+       flow/flow_figures.py.
+   * - 27
+     - The logic bench's script accepted any number of checks above zero.
+     - low
+     - It requires the bench's 400 checks.
+     - logic_bench; unit tests of benches/logic.py.
+   * - 28
+     - No bench compares the transistor decoder with its RTL.
+     - low
+     - None yet. The RTL's table was read against the decoder's netlist and
+       agrees.
+     - Pending item testdec-rtl-equivalence.
+   * - 29
+     - The R1 fault patches the drawn array's script, not its schematic, so
+       it is also a layout slip.
+     - low
+     - None. A unit count typed wrong in the layout script is a slip of the
+       circuit as drawn, and the model catches it through its own Vref, so
+       it stands as the circuit fault that moves a figure of the model.
+     - model_vref under the fault rarray_r1_short.

@@ -51,13 +51,11 @@ The signal path is shown below.
 ## 2. Results
 
 All figures in the table below come from one run of `.ci/run` on a clean
-clone of commit b9df2b5 on 2026-12-25. It ran `signoff run` on each
-configuration: signoff/bgr.toml (corners tt, slow and fast) ended SIGNOFF
-OPEN, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each ended
-SIGNOFF PASS. The run took 2937 s of wall time on eight cores. An earlier
-clean-clone run on commit c03d6b0, whose circuit and benches differ only in
-a schematic comment and an added parameter of a bench outside CI, gave
-the same figures.
+clone of commit ee2f6ef on 2026-12-25 (run ee2f6ef). It ran `signoff run` on
+each configuration: signoff/bgr.toml (corners tt, slow and fast) ended
+SIGNOFF PASS, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each
+ended SIGNOFF PASS. The run took 3559 s of wall time on eight cores. The
+datasheet, doc/datasheet.rst, gives the figures with their curves.
 
 In signoff/bgr.toml the bipolar array, the resistor array and the mirror
 are simulated from the netlists that signoff extracts from their drawn
@@ -81,28 +79,41 @@ with its place and its room to the limit.
 | pm_boost_b | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
 | pm_boost_out | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
 | pm_buffer | at least 55 deg | 66.2 deg | fast | 11.2 deg | met |
+| boost_gain_a | at least 40 dB | 47.97 dB (50.90 at tt) | slow | 7.97 dB | met |
+| boost_gain_b | at least 40 dB | 47.99 dB (50.92 at tt) | slow | 7.99 dB | met |
+| boost_gain_out | at least 40 dB | 47.98 dB (50.91 at tt) | slow | 7.98 dB | met |
 | psrr_1k | at least 50 dB | 79.5 dB (90.5 at tt) | fast | 29.5 dB | met |
 | psrr_100k | at least 30 dB | 35.5 dB (39.1 at tt) | fast | 5.5 dB | met (stretch) |
 | idd | at most 40 uA | 33.00 uA | tt | 7.0 uA | met |
 | pad_vbe | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_ptat | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_vref | at most 10 mV | 2.12 mV | fast, sample 33 | 7.9 mV | met |
-| model_agreement | at most 2 mV | not built | | | pending |
-| logic_bench | 0 failures | not built | | | pending |
-| logic_reset | 0 unknown outputs | not built | | | pending |
-| logic_route | 0 violations | not built | | | pending |
-| logic_slack_slow | at least 0 ns | not built | | | pending |
-| logic_slack_fast | at least 0 ns | not built | | | pending |
+| model_agreement | at most 2 mV | 0.0043 mV (0.0031 at tt, 0.0034 at slow) | fast, 125 C | 2.0 mV | met, model against the extracted core |
+| model_vref | 0.570 to 0.630 V | 0.5987 V (0.6038 V at slow) | fast | 28.7 mV | met, model |
+| logic_bench | 0 failures | 0 | Icarus | | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | | met |
+| logic_route | 0 violations | 0 | stock flow | | met |
+| logic_slack_slow | at least 0 ns | 3.334 ns | slow Liberty, 5 % derate | 3.334 ns | met |
+| logic_slack_fast | at least 0 ns | 3.723 ns | fast Liberty, 5 % derate | 3.723 ns | met |
 
-vref_peak is a row of the project's own in signoff/bgr.toml: the highest
-Vref during start-up, which the ADC input sees, against the ADC's 1.2 V
-supply. The spread of Vref over mismatch is 4.1 to 5.8 mV (one sigma) at
-every corner and temperature of the window row. The tempco row of each drawn
-block's own configuration, with that block extracted and the rest as
-schematics, gave 13.66 to 13.68, 13.55 to 13.56 and 21.94 to 21.96 ppm/C at
-tt, slow and fast. The runs outside CI (crossings, process and mismatch
-together, start-up extras, mismatch by group) are in doc/design_notes.rst,
-section 8.
+vref_peak, model_vref and the three boost_gain rows are the project's own
+rows in signoff/bgr.toml: the highest Vref during start-up, which the ADC
+input sees, against the ADC's 1.2 V supply, the model's own Vref at 27 C,
+and each booster's loop gain at 100 Hz. The spread of Vref over mismatch is
+4.1 to 5.8 mV (one sigma) at every corner and temperature of the window row.
+The tempco row of each drawn block's own configuration, with that block
+extracted and the rest as schematics, gave 13.66 to 13.68, 13.55 to 13.56
+and 21.94 to 21.96 ppm/C at tt, slow and fast.
+
+The four planted faults were each caught in the same run: the Q2 emitter
+strapped to VA fails LVS of bgr_qarray, R1 drawn one unit short moves the
+model's Vref out of its window (model_vref), booster B sensing XA fails
+boost_gain_b, and the swapped VBE and VREF codes fail logic_bench. The
+output noise is an estimate from .noise at tt, outside CI: 509.5 nV/sqrt(Hz)
+at 1 kHz and 84.05 uV rms from 10 Hz to 100 kHz (`make noise` on commit
+ee2f6ef, design notes, section 11). The runs outside CI (crossings, process
+and mismatch together, start-up extras, mismatch by group, model records)
+are in doc/design_notes.rst, sections 8, 10 and 11.
 
 ## 3. Pins
 
@@ -187,20 +198,26 @@ The sources are arranged as in the following table.
 
 ## 6. Open items
 
-The items not met or not yet built stand in `signoff/pending`, which CI
-prints: the datasheet's last tables, the core's top-level wiring, one
-crossing of the loops bench outside CI, and two findings about the kit's
-DRC deck, outside the project.
+Every row of the specification is met in the sign-off run, and the items
+that stand in `signoff/pending`, which CI prints, are the project's own:
+the EN input at half the supply, a bench that compares the transistor
+decoder with its RTL, the core's top-level wiring, one crossing of the
+loops bench outside CI, and two findings about the kit's DRC deck, outside
+the project.
+
+With EN held at half the supply (a tester that leaves it floating), the IP
+draws 241 uA, against the 40 uA of the supply row. A Schmitt input that
+removed it lagged fast supply ramps and was not kept (doc/design_notes.rst,
+note 1.16), so the EN input is still to be redrawn. No bench compares the
+transistor decoder with rtl/bgr_testctl.sv; the logic bench's table was
+typed from the decoder's netlist. Only the three blocks of the core are
+drawn, not the wiring of the core's top level between them. At one
+crossing outside CI (fs, 3.63 V, 125 C) the loops bench finds no operating
+point for its runs with the buffer on; it stands in the pending list with
+the figures of the runs that converged.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
 the area mismatch of the bipolar units is its largest part, about a third
 of the variance at 27 C and nearly half at 125 C in the group runs
 (doc/design_notes.rst, section 3).
-
-With EN held at half the supply (a tester that leaves it floating), the IP
-draws 241 uA, against the 40 uA of the supply row; the EN input is to be
-redrawn. Only the three blocks of the core are drawn, not the wiring of the
-core's top level between them. At one crossing outside CI (fs, 3.63 V, 125 C) the
-loops bench finds no operating point for its runs with the buffer on; it
-stands in the pending list with the figures of the runs that converged.
