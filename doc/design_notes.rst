@@ -130,8 +130,8 @@ input pair from 8/4 um to 16/8 um, which moved the range of 120 samples at tt
 only from 0.5711 - 0.6219 V to 0.5720 - 0.6235 V, and made one operating
 point of the loops bench at slow fail, so it was taken back. A longer load
 raises its gate voltage, and the load's drain (D1, 1.09 V at tt) must stay
-below about VA + |VT| for the PMOS pair to stay saturated, which at 125 C is
-by estimate near 1.1 V. The first stage was then resized as section 3
+below about VA plus the PMOS threshold for the pair to stay saturated,
+which at 125 C is by estimate near 1.1 V. The first stage was then resized as section 3
 describes, and the row is met.
 
 1.9 Figures from a core that never started
@@ -631,19 +631,19 @@ fast_cold (ff, 3.63 V, -40 C, bcs), fast_low_hot (ff, 2.97 V, 125 C, bcs),
 ss_bcs and ff_wcs (3.3 V, 27 C, transistors of one corner against passives
 of the other), and sf and fs at 2.97 V and -40 C and at 3.63 V and 125 C.
 
-======================  ========  =========  ==========  ========  =========  ==========
-corner                  vref (V)  idd (uA)   settle (us) peak (V)  pm_error   pm_buffer
-======================  ========  =========  ==========  ========  =========  ==========
-slow_hot                0.6036    29.75      12.04       0.6099    75.3       74.2      
-fast_cold               0.5987    37.57      10.56       0.5987    63.8       71.6
-fast_low_hot            0.5966    35.78      10.44       0.5967    71.2       66.2
-ss_bcs                  0.5987    36.74      10.74       0.6016    68.9       69.3
-ff_wcs                  0.6038    30.66      10.89       0.6055    71.8       78.1
-sf_low_cold             0.6002    33.71      10.69       0.6002    66.2       75.5
-sf_high_hot             0.5993    32.65      11.15       0.6139    73.0       70.1
-fs_low_cold             0.6002    33.68      10.63       0.6002    67.6       76.1
-fs_high_hot             0.5993    32.63      11.15       0.6133    74.0 (1)   none (2)  
-======================  ========  =========  ==========  ========  =========  ==========
+============  ========  ========  ===========  ========  ========  =========
+corner        vref (V)  idd (uA)  settle (us)  peak (V)  pm_error  pm_buffer
+============  ========  ========  ===========  ========  ========  =========
+slow_hot      0.6036    29.75     12.04        0.6099    75.3      74.2
+fast_cold     0.5987    37.57     10.56        0.5987    63.8      71.6
+fast_low_hot  0.5966    35.78     10.44        0.5967    71.2      66.2
+ss_bcs        0.5987    36.74     10.74        0.6016    68.9      69.3
+ff_wcs        0.6038    30.66     10.89        0.6055    71.8      78.1
+sf_low_cold   0.6002    33.71     10.69        0.6002    66.2      75.5
+sf_high_hot   0.5993    32.65     11.15        0.6139    73.0      70.1
+fs_low_cold   0.6002    33.68     10.63        0.6002    67.6      76.1
+fs_high_hot   0.5993    32.63     11.15        0.6133    74.0 (1)  none (2)
+============  ========  ========  ===========  ========  ========  =========
 
 Phase margins are in degrees; the boosting loops gave 85.4 to 86.8 degrees
 at every crossing. The loops figures come from a second run of the loops
