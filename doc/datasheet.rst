@@ -350,7 +350,7 @@ It adds the error terms that the ideal equation leaves out:
 - the ratios of the mirror's branch currents, between the diode branches
   (I1/I2) and between the output branch and the diode branches
 - the offset of the error amplifier between VA and VB, which reaches Vref
-  times R3/R1 (4.5)
+  about 5.7 times, R3/R1 raised by the diodes' dynamic resistance
 - the temperature coefficients of the rppd resistors
 - the collector-substrate leakage of the npn13G2 units at 125 C, which the
   leak units on VA and VREF balance
@@ -374,17 +374,16 @@ fast     0.0043 mV           125 C           0.5986548 V     0.5986572 V
 The figures come from the model bench of run ee2f6ef on nominal devices,
 with the transistors' Vref from the tempco deck on the extracted core.
 
-The parameters are fitted at each of the tempco bench's twelve
-temperatures: NF and IS of each diode group from bgr_qarray with forced
-currents near the loop's own, the leak of 128 open-emitter units from 0.05
-to 0.9 V, the four strings of bgr_rarray at forced node voltages, the
-mirror ratios from bgr_mirror with its boosters and bias at the node
-voltages of the model, and the amplifier's offset from bgr_erramp at the
-mirror's gate voltage. On nominal devices the mirror ratios are 1 to nine
-digits and the offset is -3.6 to -7.8 uV, which moves Vref by about
-30 uV. The model's own Vref at 27 C is held to the Vref window by the
-project's row model_vref, so that a wrong part in a drawn block shows in
-the model's prediction.
+The parameters are fitted at each of the tempco bench's twelve temperatures:
+NF and IS of each diode group from bgr_qarray with forced currents near the
+loop's own, the leak of 128 open-emitter units from 0.05 to 0.9 V, the four
+strings of bgr_rarray at forced node voltages, the mirror ratios from
+bgr_mirror with its boosters and bias at the node voltages of the model, and
+the amplifier's offset from bgr_erramp at the mirror's gate voltage. On
+nominal devices the mirror ratios are 1 to nine digits and the offset is
+-3.8 to -7.9 uV in run ee2f6ef, which moves Vref by about 30 uV. The model's
+own Vref at 27 C is held to the Vref window by the project's row model_vref,
+so that a wrong part in a drawn block shows in the model's prediction.
 
 Records too long for CI come from the model (``make model-records``). The
 spread of Vref from the kit's 10 % area sigma of each npn13G2 unit,
