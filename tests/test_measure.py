@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -419,13 +420,47 @@ def write_raw(path, rows, plotname="Noise Spectral Density Curves - (V^2 or A^2)
             handle.write(f"{' 0' if index == 0 else ''}\t{value:.15e}\n")
 
 
+# Integrated noise of a small made-up core, one source of each kind that
+# ngspice names: rppd, rsil, MOS and bipolar, with spaced and repeated names.
+CASE_SOURCES = [
+    ('onoise_total_r.rsupply_thermal'                              , 2e-11),
+    ('inoise_total'                                                , 5e-06),
+    ('inoise_total_n.xcore.xr.x0.nr1_body thermal noise'           , 4e-06),
+    ('onoise_total'                                                , 1e-09),
+    ('onoise_total_n.xcore.xr.x0.nr1'                              , 7e-09),
+    ('onoise_total_n.xcore.xr.x0.nr1_body 1/f noise'               , 2e-11),
+    ('onoise_total_n.xcore.xr.x0.nr1_body thermal noise'           , 1.6e-10),
+    ('onoise_total_n.xcore.xr.x0.nr1_end 1 resistance thermal noise', 1e-11),
+    ('onoise_total_n.xcore.xr.x0.nr1_end 1 parasitic shot noise'   , 0.0),
+    ('onoise_total_n.xcore.xr.x1.nr1'                              , 7e-09),
+    ('onoise_total_n.xcore.xr.x1.nr1_body thermal noise'           , 1.1e-10),
+    ('onoise_total_n.xcore.xs.nr1'                                 , 3e-09),
+    ('onoise_total_n.xcore.xs.nr1_body thermal noise'              , 1e-10),
+    ('onoise_total_n.xcore.xm1.nsg13_hv_nmos'                      , 1.3e-09),
+    ('onoise_total_n.xcore.xm1.nsg13_hv_nmos_flicker'              , 0.0),
+    ('onoise_total_n.xcore.xm1.nsg13_hv_nmos_flicker'              , 4e-10),
+    ('onoise_total_n.xcore.xm1.nsg13_hv_nmos_idid'                 , 8e-11),
+    ('onoise_total_q.xcore.xq.qnpn13g2'                            , 1e-10),
+    ('onoise_total_q.xcore.xq.qnpn13g2_ib'                         , 4e-11),
+    ('onoise_total_q.xcore.xq.qnpn13g2_ic'                         , 6e-11),
+]
+
+
+def sources_raw_path():
+    """The case's sources as an ASCII raw file that ngspice's write gives."""
+    folder = tempfile.mkdtemp(prefix="noise_case_")
+    path = os.path.join(folder, "noise_sources.raw")
+    write_raw(path, CASE_SOURCES, plotname="Integrated Noise - V^2 or A^2")
+    return path
+
+
 def case_sources():
-    names, values = measure.read_raw(os.path.join(CASES, "noise_sources.raw"))
+    names, values = measure.read_raw(sources_raw_path())
     return names, values[:, 0], measure.read_listing(os.path.join(CASES, "noise_listing.txt"))
 
 
 def test_raw_file_keeps_spaced_and_repeated_names():
-    names, values = measure.read_raw(os.path.join(CASES, "noise_sources.raw"))
+    names, values = measure.read_raw(sources_raw_path())
     assert values.shape == (20, 1)
     assert names[6] == "onoise_total_n.xcore.xr.x0.nr1_body thermal noise"
     assert values[6, 0] == pytest.approx(1.6e-10)
@@ -440,7 +475,7 @@ def test_raw_file_keeps_spaced_and_repeated_names():
     ("No. Variables: 20", "No. Variables: twenty", "counts"),
 ])
 def test_garbled_raw_file_fails(tmp_path, old, new, message):
-    text = open(os.path.join(CASES, "noise_sources.raw")).read()
+    text = open(sources_raw_path()).read()
     assert old in text
     (tmp_path / "sources.raw").write_text(text.replace(old, new, 1))
     with pytest.raises(MeasureError, match=message):
@@ -534,8 +569,8 @@ def noise_folder(folder):
     density = 1e-9 / (100e3 - 10)
     write_table(folder / "noise.txt", ["frequency", "onoise_spectrum"], [BAND, np.full(81, density)])
     (folder / "noise_op.txt").write_text("0.6006\n")
-    for name in ("noise_sources.raw", "noise_listing.txt"):
-        (folder / name).write_text(open(os.path.join(CASES, name)).read())
+    (folder / "noise_sources.raw").write_text(open(sources_raw_path()).read())
+    (folder / "noise_listing.txt").write_text(open(os.path.join(CASES, "noise_listing.txt")).read())
     write_raw(folder / "noise_sources_1khz.raw", [
         ("frequency", 1e3),
         ("onoise_spectrum", density),
