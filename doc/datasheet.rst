@@ -267,7 +267,9 @@ Each curve below is drawn from the data of the run named in its caption.
    :width: 90 %
 
    Supply rejection of Vref against frequency at tt, slow and fast, from the
-   psrr bench of run ee2f6ef on the extracted core.
+   psrr bench of run ee2f6ef on the extracted core. It falls to about 9 dB
+   near 1 MHz, the error loop's crossover, where no row of the
+   specification applies.
 
 .. figure:: plots/startup.png
    :width: 90 %

@@ -16,15 +16,9 @@ sys.path.insert(0, os.path.join(ROOT, "doc", "plots"))
 import plots  # noqa: E402
 from plots import PlotError  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def bench_folder(run, bench, corner):

@@ -120,7 +120,8 @@ are in doc/design_notes.rst, sections 8, 10 and 11.
 The IP has one supply, one output and four test pins. EN, SEL1 and SEL0 are
 3.3 V CMOS inputs, each with a weak pull-down inside, so an open pin reads low.
 The pins must be driven rail to rail: with EN held near half the supply the
-IP draws 241 uA (doc/design_notes.rst, note 1.16).
+IP draws 241 uA at tt (`make startup-extras`, select_mid with EN at half the
+supply, on the schematic, 2026-12-25, doc/design_notes.rst, note 1.16).
 
 | pin | direction | function |
 |---|---|---|
@@ -206,18 +207,18 @@ loops bench outside CI, and two findings about the kit's DRC deck, outside
 the project.
 
 With EN held at half the supply (a tester that leaves it floating), the IP
-draws 241 uA, against the 40 uA of the supply row. A Schmitt input that
-removed it lagged fast supply ramps and was not kept (doc/design_notes.rst,
-note 1.16), so the EN input is still to be redrawn. No bench compares the
-transistor decoder with rtl/bgr_testctl.sv; the logic bench's table was
-typed from the decoder's netlist. Only the three blocks of the core are
-drawn, not the wiring of the core's top level between them. At one
-crossing outside CI (fs, 3.63 V, 125 C) the loops bench finds no operating
-point for its runs with the buffer on; it stands in the pending list with
-the figures of the runs that converged.
+draws 241 uA at tt (`make startup-extras`, 2026-12-25), against the 40 uA of
+the supply row. A Schmitt input that removed it lagged fast supply ramps and
+was not kept (doc/design_notes.rst, note 1.16), so the EN input is still to
+be redrawn. No bench compares the transistor decoder with
+rtl/bgr_testctl.sv; the logic bench's table was typed from the decoder's
+netlist. Only the three blocks of the core are drawn, not the wiring of the
+core's top level between them. At one crossing outside CI (fs, 3.63 V, 125
+C) the loops bench finds no operating point for its runs with the buffer on;
+it stands in the pending list with the figures of the runs that converged.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
-and temperature. The sign-off run gives 4.1 to 5.8 mV on the extracted core;
-the area mismatch of the bipolar units is its largest part, about a third
-of the variance at 27 C and nearly half at 125 C in the group runs
-(doc/design_notes.rst, section 3).
+and temperature. Run ee2f6ef gives 4.1 to 5.8 mV on the extracted core; the
+area mismatch of the bipolar units is its largest part, about a third of the
+variance at 27 C and nearly half at 125 C in the group runs of `make
+mismatch-groups` (doc/design_notes.rst, section 3).
