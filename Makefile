@@ -13,6 +13,7 @@ DRAWN      := bgr_qarray bgr_rarray bgr_mirror
 LAYOUTS    := $(DRAWN:%=build/gds/%.gds)
 VENV       := build/venv
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/bgr.toml,$(CONFIGS))
 
 # The benches' measurements run under the project's own Python.
 export PDK
@@ -79,8 +80,28 @@ typical: netlists python
 unit: python
 	$(VENV)/bin/python -m pytest -q tests
 
+# bgr.toml takes every core. The drawn blocks' configurations (DRC, LVS,
+# extraction and three tempco runs each) go alongside it on two cores each,
+# and their reports are printed after its own, each with its wall time.
 signoff: netlists layout python
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { start=$$(date +%s); signoff run $$config -j 2 > build/logs/$$name.log 2>&1; \
+	      echo "$$? $$(( $$(date +%s) - start ))" > build/logs/$$name.status; } & \
+	done; \
+	status=0; start=$$(date +%s); \
+	signoff run signoff/bgr.toml || status=1; \
+	echo "wall time of signoff/bgr.toml: $$(( $$(date +%s) - start )) s"; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); code=; seconds=; \
+	    cat build/logs/$$name.log; \
+	    read code seconds < build/logs/$$name.status || status=1; \
+	    echo "wall time of $$config: $$seconds s"; \
+	    [ "$$code" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 check: unit signoff margins
 	@echo "== signoff/pending"

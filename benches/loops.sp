@@ -19,8 +19,10 @@
 * a transient from a supply ramped from zero over 10 us, with the guesses of
 * the run before cleared. Its node voltages at the end become the node
 * guesses of the operating point at the full supply, which the ac analyses
-* start from. The operating point's Vref is written down so that the
-* measurement can refuse a run that is not in the working state.
+* start from. A run with the test pins of the run before keeps its guesses,
+* because the same transient would give them again. The operating point's
+* Vref is written down so that the measurement can refuse a run that is not
+* in the working state.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,27 +35,32 @@ set highs   = ( 0 0 0 0 0 0 1 )
 set lows    = ( 0 0 0 0 0 1 0 )
 save $guesses i(verror) i(vboosta) i(vboostb) i(vboosto) i(vbuffer)
 let vhigh = @vlevel[dc]
+let state = -1
 let run = 1
 repeat 7
 
 * the state reached from the supply ramp, with this run's test code, the
 * guesses of the run before cleared
-  let node = 1
-  repeat $#guesses
-    alterparam ns$&node = 0
-    let node = node + 1
-  end
-  alterparam vstart = 0
-  alterparam pin_en = $enables[$&run]
-  alterparam pin_sel1 = $highs[$&run]
-  alterparam pin_sel0 = $lows[$&run]
-  reset
-  tran 50n 30u
-  let node = 1
-  repeat $#guesses
-    let settled = v($guesses[$&node])[length(time) - 1]
-    alterparam ns$&node = $&settled
-    let node = node + 1
+  let code = 4 * $enables[$&run] + 2 * $highs[$&run] + $lows[$&run]
+  if code ne state
+    let node = 1
+    repeat $#guesses
+      alterparam ns$&node = 0
+      let node = node + 1
+    end
+    alterparam vstart = 0
+    alterparam pin_en = $enables[$&run]
+    alterparam pin_sel1 = $highs[$&run]
+    alterparam pin_sel0 = $lows[$&run]
+    reset
+    tran 100n 30u
+    let node = 1
+    repeat $#guesses
+      let settled = v($guesses[$&node])[length(time) - 1]
+      alterparam ns$&node = $&settled
+      let node = node + 1
+    end
+    destroy
   end
 
 * the operating point at the full supply: Newton iteration from those
@@ -62,7 +69,6 @@ repeat 7
 * iteration gets 1000 steps instead of 100 (itl1) and a smaller pivot
 * threshold (pivtol 1e-20 and pivrel 1e-5 for 1e-13 and 1e-3), without which
 * every fallback failed at 125 C with slow PMOS and the buffer on
-  destroy
   alterparam vstart = $&vhigh
   reset
   optran 1 1 1 100n 20u 0
@@ -90,6 +96,7 @@ repeat 7
   let iprobe  = i(v$probe)
   wrdata loop_$loops[$&run].txt vdriver vload iprobe
   destroy all
+  let state = code
   let run = run + 1
 end
 .endc

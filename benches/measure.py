@@ -17,6 +17,10 @@ SUPPLY_SPAN         = 5e-6
 
 PSRR_FREQUENCIES    = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3}
 
+# wrdata prints nine digits, so the last time point can read this much short
+# of the stop time that the deck wrote.
+STOP_TOLERANCE      = 1e-6
+
 # An operating point outside this Vref window is the start-up's other state,
 # whose small-signal figures mean nothing.
 WORKING_VREF        = (0.5, 0.7)
@@ -24,9 +28,9 @@ WORKING_VREF        = (0.5, 0.7)
 # The times are set by the code sequence of testmode.sp: each code is read
 # 0.1 us before the next edge of the pins.
 TESTMODE_SAMPLES = {
-    "err_vbe_mv":  (21.9e-6, "v(xdut.xtop.va)"),
-    "err_ptat_mv": (31.9e-6, "v(xdut.xtop.vptat)"),
-    "err_vref_mv": (41.9e-6, "v(vref)"),
+    "err_vbe_mv":  (18.9e-6, "v(xdut.xtop.va)"),
+    "err_ptat_mv": (25.9e-6, "v(xdut.xtop.vptat)"),
+    "err_vref_mv": (32.9e-6, "v(vref)"),
 }
 
 # output noise
@@ -38,6 +42,8 @@ RPPD_MODEL      = "res_rppd"
 
 # Each loop's gain is read at the start of the loops bench's sweep.
 GAIN_FREQUENCY = 100.0
+
+BOOSTERS = ("a", "b", "out")
 
 LOOPS = {
     "error":     ["error"],
@@ -215,6 +221,15 @@ def check_working(vref, what):
     if not low <= vref <= high:
         raise MeasureError(f"{what}: Vref is {vref:.4g} V, outside {low:g} to {high:g} V, "
                            f"so it is not the working state")
+
+
+def check_finished(end, stop, what):
+    """A transient that stopped early, on a time step too small for one, has
+    not reached the state that its figures describe."""
+    if not stop > 0:
+        raise MeasureError(f"{what}: the stop time is {stop:.6g} s")
+    if end < stop * (1 - STOP_TOLERANCE):
+        raise MeasureError(f"{what} ended at {end:.6g} s, before its stop time of {stop:.6g} s")
 
 
 def pick(vectors, path, *names):
@@ -408,8 +423,9 @@ def share_pct(total, by_device, picked):
 # Figures of each bench
 # ==============================================================================
 
-def op_figures(time, vref, isupply):
+def op_figures(time, vref, isupply, stop):
     check_vectors(time, vref, isupply)
+    check_finished(time[-1], stop, "the op run")
     return {
         "vref_v": float(vref[-1]),
         "idd_ua": -mean_over(time, isupply, time[-1] - SUPPLY_SPAN, time[-1]) * 1e6,
@@ -433,8 +449,9 @@ def tempco_figures(celsius, vref):
     }
 
 
-def startup_figures(time, vref):
+def startup_figures(time, vref, stop):
     check_vectors(time, vref)
+    check_finished(time[-1], stop, "the start-up run")
     final = mean_over(time, vref, time[-1] - FINAL_SPAN, time[-1])
     check_working(final, "start-up")
     return {
@@ -480,6 +497,31 @@ def loops_figures(runs, report=None):
     return figures
 
 
+def boost_figures(runs):
+    """runs maps each booster to (frequency, vdriver, vload, iprobe) from one
+    operating point with Vref vref_op. Each booster's loop gain in dB at the
+    sweep's first frequency, which must be GAIN_FREQUENCY. A gain above unity
+    with positive feedback is refused; a loop that is lost reads low."""
+    figures = {}
+    for name in BOOSTERS:
+        if name not in runs:
+            raise MeasureError(f"no run of booster {name}")
+        frequency, vdriver, vload, iprobe = runs[name]
+        try:
+            check_vectors(frequency, vdriver, vload, iprobe)
+            if not np.isclose(frequency[0], GAIN_FREQUENCY, rtol=0.01):
+                raise MeasureError(f"the sweep starts at {frequency[0]:.4g} Hz, "
+                                   f"not at {GAIN_FREQUENCY:g} Hz")
+            gain = loop_gain(vdriver, vload, iprobe)[0]
+        except MeasureError as error:
+            raise MeasureError(f"booster {name}: {error}")
+        if abs(gain) > 1 and not gain.real > 0:
+            raise MeasureError(f"booster {name}: T at {GAIN_FREQUENCY:g} Hz is {gain:.4g}, "
+                               "so the loop's feedback is positive there")
+        figures[f"gain_{name}_db"] = 20 * np.log10(abs(gain))
+    return figures
+
+
 def psrr_figures(frequency, vref, vref_op):
     check_working(vref_op, "psrr")
     check_vectors(frequency, vref)
@@ -503,8 +545,9 @@ def noise_figures(frequency, density, vref_op):
     return figures
 
 
-def testmode_figures(time, pad, nodes):
+def testmode_figures(time, pad, nodes, stop):
     check_vectors(time, pad, *nodes.values())
+    check_finished(time[-1], stop, "the test-mode run")
     figures = {}
     for name, (point, node) in TESTMODE_SAMPLES.items():
         check_working(value_at(time, nodes["v(vref)"], point), f"test mode at {point * 1e6:g} us")
@@ -516,19 +559,37 @@ def testmode_figures(time, pad, nodes):
 # Files of each bench
 # ==============================================================================
 
+def stop_time(folder, bench):
+    """The stop time that the deck wrote beside its vectors."""
+    return read_number(os.path.join(folder, f"{bench}_stop.txt"))
+
+
 def measure_op(folder):
     path = os.path.join(folder, "op.txt")
-    return op_figures(*pick(read_vectors(path), path, "time", "v(vref)", "i(vsupply)"))
+    vectors = pick(read_vectors(path), path, "time", "v(vref)", "i(vsupply)")
+    return op_figures(*vectors, stop_time(folder, "op"))
+
+
+def tempco_run(folder):
+    """Temperatures and Vref of the tempco deck's runs, each of which must
+    have reached the stop time."""
+    path = os.path.join(folder, "tempco.txt")
+    celsius, vref, end = pick(read_vectors(path), path, "temperature", "vref", "end")
+    check_vectors(celsius, end)
+    stop = stop_time(folder, "tempco")
+    for point, finished in zip(celsius, end):
+        check_finished(finished, stop, f"the tempco run at {point:g} C")
+    return celsius, vref
 
 
 def measure_tempco(folder):
-    path = os.path.join(folder, "tempco.txt")
-    return tempco_figures(*pick(read_vectors(path), path, "temperature", "vref"))
+    return tempco_figures(*tempco_run(folder))
 
 
 def measure_startup(folder):
     path = os.path.join(folder, "startup.txt")
-    return startup_figures(*pick(read_vectors(path), path, "time", "v(vref)"))
+    vectors = pick(read_vectors(path), path, "time", "v(vref)")
+    return startup_figures(*vectors, stop_time(folder, "startup"))
 
 
 def measure_loops(folder):
@@ -539,6 +600,15 @@ def measure_loops(folder):
             vectors = pick(read_vectors(path), path, "frequency", "vdriver", "vload", "iprobe")
             runs[name] = (*vectors, read_number(os.path.join(folder, f"loop_{name}_op.txt")))
     return loops_figures(runs, report=lambda text: print(f"measure.py loops: {text}", file=sys.stderr))
+
+
+def measure_boost(folder):
+    check_working(read_number(os.path.join(folder, "boost_op.txt")), "boost")
+    runs = {}
+    for name in BOOSTERS:
+        path = os.path.join(folder, f"boost_{name}.txt")
+        runs[name] = pick(read_vectors(path), path, "frequency", "vdriver", "vload", "iprobe")
+    return boost_figures(runs)
 
 
 def measure_psrr(folder):
@@ -552,7 +622,7 @@ def measure_testmode(folder):
     vectors = read_vectors(path)
     names   = [node for _, node in TESTMODE_SAMPLES.values()]
     time, pad, *nodes = pick(vectors, path, "time", "v(pad)", *names)
-    return testmode_figures(time, pad, dict(zip(names, nodes)))
+    return testmode_figures(time, pad, dict(zip(names, nodes)), stop_time(folder, "testmode"))
 
 
 def one_point(path, frequency=None):
@@ -598,6 +668,7 @@ KINDS = {
     "tempco":   measure_tempco,
     "startup":  measure_startup,
     "loops":    measure_loops,
+    "boost":    measure_boost,
     "psrr":     measure_psrr,
     "testmode": measure_testmode,
     "vref_noise": measure_noise,

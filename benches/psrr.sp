@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save $guesses
 let vhigh = @vlevel[dc]
-tran 50n 30u
+tran 100n 30u
 let node = 1
 repeat $#guesses
   let settled = v($guesses[$&node])[length(time) - 1]

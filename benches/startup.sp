@@ -12,7 +12,7 @@
 * The ramp time is a parameter so that runs outside CI can try 1 us and 1 ms.
 * A long ramp needs a longer run, so stop is a parameter too. vstop only
 * carries it to the control section.
-.param   ramp = 10u  stop = 60u
+.param   ramp = 10u  stop = 30u
 vsupply  supply 0   pwl(0 0 {ramp} {vdd})
 vstop    stoptime 0 {stop}
 rsupply  supply vdd 10
@@ -28,7 +28,9 @@ cpad     pad  0  50p
 set wr_singlescale
 set wr_vecnames
 save v(vref)
+option klu
 let stop = @vstop[dc]
+echo "$&stop" > startup_stop.txt
 tran 20n $&stop
 wrdata startup.txt v(vref)
 .endc

@@ -9,13 +9,14 @@
 * ------------------------------------------------------------------------------
 * Supply and code sequence
 * ------------------------------------------------------------------------------
-* EN rises at 12 us with code 00 (VBE), then 01 (PTAT) at 22 us and 10 (VREF)
-* at 32 us. Pins are driven through 1 kOhm with 20 ns edges.
+* EN rises at 12 us with code 00 (VBE), then 01 (PTAT) at 19 us and 10 (VREF)
+* at 26 us. The pad settles within 1 uV of its final error 5 us after each
+* edge. Pins are driven through 1 kOhm with 20 ns edges.
 vsupply  supply 0   pwl(0 0 10u {vdd})
 rsupply  supply vdd 10
 venable  enable  0  pwl(0 0 12u 0 12.02u {vdd})
-vsel1    select1 0  pwl(0 0 32u 0 32.02u {vdd})
-vsel0    select0 0  pwl(0 0 22u 0 22.02u {vdd} 32u {vdd} 32.02u 0)
+vsel1    select1 0  pwl(0 0 26u 0 26.02u {vdd})
+vsel0    select0 0  pwl(0 0 19u 0 19.02u {vdd} 26u {vdd} 26.02u 0)
 ren      enable  en    1k
 rsel1    select1 sel1  1k
 rsel0    select0 sel0  1k
@@ -32,8 +33,12 @@ set wr_singlescale
 set wr_vecnames
 save v(pad) v(vref) v(xdut.xtop.va) v(xdut.xtop.vptat)
 * Steps no longer than the pins' edges: with ngspice's own limit one mismatch
-* sample at fast stopped with a time step too small just after EN rose.
-tran 50n 42u 0 20n
+* sample at fast stopped with a time step too small just after EN rose, and
+* with 300 ns edges and 100 ns steps 26 of the 120 samples stopped so.
+option klu
+let stop = 33u
+echo "$&stop" > testmode_stop.txt
+tran 100n $&stop 0 20n
 wrdata testmode.txt v(pad) v(xdut.xtop.va) v(xdut.xtop.vptat) v(vref)
 .endc
 .end

@@ -780,7 +780,8 @@ R1, R2A, R2B, R3       bgr_rarray with forced node voltages
 mirror_b, mirror_out   bgr_mirror with its three boosters and bgr_bias, VA, VB and
                        VREF held at the model's voltages, gate swept
 offset                 bgr_erramp at the mirror's gate voltage and its bias, input
-                       difference swept by 2 uV steps
+                       difference swept over +-50 mV in 100 uV steps, then over
+                       +-400 uV about that crossing in 1 uV steps
 =====================  ==========================================================
 
 The bench then runs the tempco deck itself on the whole IP and prints the

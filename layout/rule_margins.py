@@ -223,6 +223,17 @@ def figures_of(path):
     return figures
 
 
+def violations(figures):
+    """Why the figures fail the rules: a negative margin, or N+ with no tie."""
+    reasons = []
+    if figures.get("lu_b_n_plus_areas", 0) > 0 and figures.get("lu_b_ties", 0) == 0:
+        reasons.append(f"{figures['lu_b_n_plus_areas']} N+ areas outside a well and no substrate tie")
+    for name, value in figures.items():
+        if name.endswith("_margin") and value < 0:
+            reasons.append(f"{name} is {value:.4f} um")
+    return reasons
+
+
 def main(arguments):
     if len(arguments) != 1:
         print("usage: rule_margins.py GDS", file=sys.stderr)
@@ -237,7 +248,11 @@ def main(arguments):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.4f}")
-    return 0
+
+    reasons = violations(figures)
+    for reason in reasons:
+        print(f"rule_margins.py: {arguments[0]}: {reason}", file=sys.stderr)
+    return 1 if reasons else 0
 
 
 if __name__ == "__main__":

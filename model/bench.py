@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError, read_vectors          # noqa: E402
+from measure import MeasureError, read_vectors, tempco_run  # noqa: E402
 from model.vref_model import (CorePoint, ModelError, fit_diode,  # noqa: E402
                               solve_core, worst_difference)
 
@@ -114,6 +114,15 @@ def columns(path, count):
     if len(names) < count:
         raise ModelError(f"{path} has {len(names)} vectors, {count} expected")
     return [np.real(np.asarray(vectors[name], dtype=complex)) for name in names[:count]]
+
+
+def simulated_tempco(folder):
+    """Temperatures and Vref of the whole IP's tempco run, refused where a
+    run stopped before its stop time."""
+    try:
+        return tempco_run(folder)
+    except MeasureError as error:
+        raise ModelError(str(error))
 
 
 # ==============================================================================
@@ -251,17 +260,11 @@ def input_difference(folder, name, celsius, gate):
 # Bench
 # ==============================================================================
 
-def main():
-    folder = environment("SIGNOFF_DIR")
-    write_spiceinit(folder)
-
+def predicted(folder):
+    """The model's prediction at each temperature, from the block runs alone,
+    as (temperature, CorePoint, solution) rows."""
     for name in ("qarray", "rarray"):
         run_ngspice(block_deck(name, folder), folder)
-    run_ngspice(tempco_deck(folder), folder)
-
-    sim_t, sim_vref = columns(os.path.join(folder, "tempco.txt"), 2)
-    if [int(round(t)) for t in sim_t] != list(TEMPERATURES):
-        raise ModelError("the tempco run's temperatures differ from the model's")
 
     # First pass with an ideal mirror and amplifier, for the node voltages
     parameters = {celsius: block_parameters(folder, celsius) for celsius in TEMPERATURES}
@@ -281,22 +284,22 @@ def main():
                    for celsius in TEMPERATURES}
 
     rows = []
-    for celsius, vref_sim in zip(TEMPERATURES, sim_vref):
+    for celsius in TEMPERATURES:
         _, ratio_b, ratio_out = terms[celsius]
-        offset = -centres[celsius]
-        point, result = predict(parameters[celsius], celsius,
-                                mirror_b=ratio_b, mirror_out=ratio_out, offset=offset)
-        rows.append((celsius, vref_sim, result["vref"], point, result))
+        point, result = predict(parameters[celsius], celsius, mirror_b=ratio_b,
+                                mirror_out=ratio_out, offset=-centres[celsius])
+        rows.append((celsius, point, result))
+    return rows
 
-    error, index = worst_difference([row[1] for row in rows], [row[2] for row in rows])
 
-    with open(os.path.join(folder, "model.csv"), "w", newline="") as handle:
+def write_table(path, rows, simulated):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["temperature_c", "vref_sim_v", "vref_model_v", "nf_q1", "nf_q2",
                          "mirror_b", "mirror_out", "offset_v",
                          "va_v", "vptat_v", "i_q1_a", "i_q2_a", "i_a_a"])
-        for celsius, vref_sim, vref_model, point, result in rows:
-            writer.writerow([celsius, f"{vref_sim:.7f}", f"{vref_model:.7f}",
+        for (celsius, point, result), vref_sim in zip(rows, simulated):
+            writer.writerow([celsius, f"{vref_sim:.7f}", f"{result['vref']:.7f}",
                              f"{point.q1.nf:.5f}", f"{point.q2.nf:.5f}",
                              f"{point.mirror_b:.9f}", f"{point.mirror_out:.9f}",
                              f"{point.offset:.4e}",
@@ -304,15 +307,36 @@ def main():
                              f"{result['i_q1']:.5e}", f"{result['i_q2']:.5e}",
                              f"{result['i_a']:.5e}"])
 
+
+def main(arguments):
+    """With no argument, the model against the whole IP's tempco run; with
+    'prediction', the model's own Vref at 27 C from the block runs alone."""
+    if arguments not in ([], ["prediction"]):
+        raise ModelError("usage: bench.py [prediction]")
+    folder = environment("SIGNOFF_DIR")
+    write_spiceinit(folder)
+
+    rows = predicted(folder)
     nominal = TEMPERATURES.index(27)
+    if arguments:
+        print(f"vref_v = {rows[nominal][2]['vref']:.6f}")
+        return
+
+    run_ngspice(tempco_deck(folder), folder)
+    sim_t, sim_vref = simulated_tempco(folder)
+    if [int(round(t)) for t in sim_t] != list(TEMPERATURES):
+        raise ModelError("the tempco run's temperatures differ from the model's")
+
+    error, index = worst_difference(sim_vref, [result["vref"] for _, _, result in rows])
+    write_table(os.path.join(folder, "model.csv"), rows, sim_vref)
     print(f"# worst difference at {TEMPERATURES[index]} C")
     print(f"error_mv = {error * 1e3:.4f}")
-    print(f"vref_v = {rows[nominal][2]:.6f}")
+    print(f"vref_v = {rows[nominal][2]['vref']:.6f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -97,9 +97,46 @@ def test_op_takes_final_vref_and_mean_supply_current():
     vref    = np.where(time < 20e-6, 0.3, 0.601)
     # supply current flows out of the source's positive node, so ngspice reads it negative
     isupply = -29e-6 - 2e-6 * np.sin(2 * np.pi * time / 1e-6)
-    figures = measure.op_figures(time, vref, isupply)
+    figures = measure.op_figures(time, vref, isupply, 40e-6)
     assert figures["vref_v"] == pytest.approx(0.601)
     assert figures["idd_ua"] == pytest.approx(29.0, abs=0.01)
+
+
+def test_op_refuses_a_run_cut_short(tmp_path):
+    # a run that stopped on a time step too small at 13 us of 25 us
+    time = np.linspace(0, 13e-6, 131)
+    write_table(tmp_path / "op.txt", ["time", "v(vref)", "i(vsupply)"],
+                [time, np.full_like(time, 0.6), np.full_like(time, -3e-5)])
+    (tmp_path / "op_stop.txt").write_text("2.5e-05\n")
+    with pytest.raises(MeasureError, match="ended at 1.3e-05 s, before its stop time of 2.5e-05 s"):
+        measure.measure_op(str(tmp_path))
+
+
+def test_op_takes_a_run_that_reached_its_stop(tmp_path):
+    time = np.linspace(0, 25e-6, 251)
+    write_table(tmp_path / "op.txt", ["time", "v(vref)", "i(vsupply)"],
+                [time, np.full_like(time, 0.6), np.full_like(time, -3e-5)])
+    (tmp_path / "op_stop.txt").write_text("2.5e-05\n")
+    assert measure.measure_op(str(tmp_path))["vref_v"] == pytest.approx(0.6)
+
+
+def test_op_without_its_stop_time_fails(tmp_path):
+    time = np.linspace(0, 25e-6, 251)
+    write_table(tmp_path / "op.txt", ["time", "v(vref)", "i(vsupply)"],
+                [time, np.full_like(time, 0.6), np.full_like(time, -3e-5)])
+    with pytest.raises(MeasureError, match="cannot read .*op_stop.txt"):
+        measure.measure_op(str(tmp_path))
+    (tmp_path / "op_stop.txt").write_text("stop\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.measure_op(str(tmp_path))
+
+
+def test_finished_check_takes_the_last_digit_of_wrdata():
+    measure.check_finished(2.49999999e-05, 2.5e-05, "a run")
+    with pytest.raises(MeasureError, match="before its stop time"):
+        measure.check_finished(2.4999e-05, 2.5e-05, "a run")
+    with pytest.raises(MeasureError, match="stop time is 0"):
+        measure.check_finished(2.5e-05, 0.0, "a run")
 
 
 def test_mean_matches_trapezoid_on_uneven_steps():
@@ -139,6 +176,33 @@ def test_tempco_needs_both_ends():
         measure.tempco_figures(TEMPERATURES[:-1], np.full(11, 0.6))
 
 
+def write_tempco(folder, ends, stop="3e-05"):
+    vref = 0.6 * (1 + 40e-6 * (TEMPERATURES - 27))
+    write_table(folder / "tempco.txt", ["temperature", "vref", "end"], [TEMPERATURES, vref, ends])
+    (folder / "tempco_stop.txt").write_text(stop + "\n")
+
+
+def test_tempco_run_that_reached_every_stop(tmp_path):
+    write_tempco(tmp_path, np.full(12, 30e-6))
+    assert measure.measure_tempco(str(tmp_path))["tc_ppm"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_tempco_refuses_one_temperature_cut_short(tmp_path):
+    ends = np.full(12, 30e-6)
+    ends[7] = 13e-6
+    write_tempco(tmp_path, ends)
+    with pytest.raises(MeasureError, match="tempco run at 55 C ended at 1.3e-05 s"):
+        measure.measure_tempco(str(tmp_path))
+
+
+def test_tempco_without_end_times_fails(tmp_path):
+    vref = np.full(12, 0.6)
+    write_table(tmp_path / "tempco.txt", ["temperature", "vref"], [TEMPERATURES, vref])
+    (tmp_path / "tempco_stop.txt").write_text("3e-05\n")
+    with pytest.raises(MeasureError, match="no vector end"):
+        measure.measure_tempco(str(tmp_path))
+
+
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
@@ -147,7 +211,7 @@ def test_settle_of_a_first_order_rise():
     tau  = 1e-6
     time = np.linspace(0, 60e-6, 60001)
     vref = 0.6 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / tau))
-    figures = measure.startup_figures(time, vref)
+    figures = measure.startup_figures(time, vref, time[-1])
     assert figures["settle_us"] == pytest.approx(5 + np.log(100), abs=0.01)
     assert figures["vref_peak_v"] == pytest.approx(0.6, abs=1e-6)
 
@@ -155,7 +219,7 @@ def test_settle_of_a_first_order_rise():
 def test_settle_counts_an_overshoot():
     time = np.linspace(0, 60e-6, 6001)
     vref = np.where(time < 12e-6, 1.1, 0.6)
-    figures = measure.startup_figures(time, vref)
+    figures = measure.startup_figures(time, vref, time[-1])
     assert figures["settle_us"] == pytest.approx(12.0, abs=0.01)
     assert figures["vref_peak_v"] == pytest.approx(1.1)
 
@@ -163,15 +227,33 @@ def test_settle_counts_an_overshoot():
 def test_startup_refuses_a_core_left_in_its_zero_state():
     time = np.linspace(0, 60e-6, 6001)
     with pytest.raises(MeasureError, match="not the working state"):
-        measure.startup_figures(time, np.zeros_like(time))
+        measure.startup_figures(time, np.zeros_like(time), time[-1])
 
 
 def test_startup_reports_a_peak_above_the_adc_supply():
     time = np.linspace(0, 60e-6, 6001)
     vref = np.where(time < 12e-6, 2.0, 0.6)
-    figures = measure.startup_figures(time, vref)
+    figures = measure.startup_figures(time, vref, time[-1])
     assert figures["vref_peak_v"] == pytest.approx(2.0)
     assert figures["settle_us"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_startup_refuses_a_run_cut_short():
+    # settled 1 % band reached at 11 us, but the run stopped at 13 us of 30 us
+    time = np.linspace(0, 13e-6, 1301)
+    vref = np.where(time < 11e-6, 0.3, 0.6)
+    with pytest.raises(MeasureError, match="start-up run ended at 1.3e-05 s"):
+        measure.startup_figures(time, vref, 30e-6)
+
+
+def test_startup_file_cut_short_fails(tmp_path):
+    time = np.linspace(0, 13e-6, 1301)
+    write_table(tmp_path / "startup.txt", ["time", "v(vref)"], [time, np.where(time < 11e-6, 0.3, 0.6)])
+    (tmp_path / "startup_stop.txt").write_text("3e-05\n")
+    with pytest.raises(MeasureError, match="before its stop time"):
+        measure.measure_startup(str(tmp_path))
+    (tmp_path / "startup_stop.txt").write_text("1.3e-05\n")
+    assert measure.measure_startup(str(tmp_path))["settle_us"] == pytest.approx(11.0, abs=0.01)
 
 
 def test_settle_fails_when_still_moving():
@@ -342,32 +424,44 @@ def test_psrr_from_files(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_pad_errors_are_magnitudes_at_each_code():
-    time  = np.linspace(0, 42e-6, 841)
+    time  = np.linspace(0, 33e-6, 661)
     va    = np.full_like(time, 0.65)
     vptat = np.full_like(time, 0.055)
     vref  = np.full_like(time, 0.6)
-    pad   = np.select([time < 22e-6, time < 32e-6], [0.653, 0.050], 0.6004)
+    pad   = np.select([time < 19e-6, time < 26e-6], [0.653, 0.050], 0.6004)
     nodes = {"v(xdut.xtop.va)": va, "v(xdut.xtop.vptat)": vptat, "v(vref)": vref}
-    figures = measure.testmode_figures(time, pad, nodes)
+    figures = measure.testmode_figures(time, pad, nodes, 33e-6)
     assert figures["err_vbe_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["err_ptat_mv"] == pytest.approx(5.0, abs=1e-6)
     assert figures["err_vref_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
 def test_testmode_refuses_a_dead_core():
-    time  = np.linspace(0, 42e-6, 841)
+    time  = np.linspace(0, 33e-6, 661)
     zero  = np.zeros_like(time)
     nodes = {"v(xdut.xtop.va)": zero, "v(xdut.xtop.vptat)": zero, "v(vref)": zero}
     with pytest.raises(MeasureError, match="not the working state"):
-        measure.testmode_figures(time, zero, nodes)
+        measure.testmode_figures(time, zero, nodes, 33e-6)
 
 
 def test_testmode_run_cut_short_fails():
-    time = np.linspace(0, 30e-6, 301)
+    # every code has been read by 32.9 us, but the run was to go on to 33 us
+    time = np.linspace(0, 32.95e-6, 660)
     flat = np.full_like(time, 0.6)
     nodes = {"v(xdut.xtop.va)": flat, "v(xdut.xtop.vptat)": flat, "v(vref)": flat}
-    with pytest.raises(MeasureError, match="outside the scale"):
-        measure.testmode_figures(time, flat, nodes)
+    with pytest.raises(MeasureError, match="test-mode run ended at 3.295e-05 s"):
+        measure.testmode_figures(time, flat, nodes, 33e-6)
+
+
+def test_testmode_file_cut_short_fails(tmp_path):
+    time = np.linspace(0, 13e-6, 261)
+    flat = np.full_like(time, 0.6)
+    write_table(tmp_path / "testmode.txt",
+                ["time", "v(pad)", "v(xdut.xtop.va)", "v(xdut.xtop.vptat)", "v(vref)"],
+                [time, flat, flat, flat, flat])
+    (tmp_path / "testmode_stop.txt").write_text("3.3e-05\n")
+    with pytest.raises(MeasureError, match="before its stop time"):
+        measure.measure_testmode(str(tmp_path))
 
 
 # ------------------------------------------------------------------------------
@@ -387,8 +481,9 @@ def test_command_prints_figures(tmp_path):
     time = np.linspace(0, 40e-6, 401)
     write_table(tmp_path / "op.txt", ["time", "v(vref)", "i(vsupply)"],
                 [time, np.full_like(time, 0.6), np.full_like(time, -3e-5)])
+    (tmp_path / "op_stop.txt").write_text("4e-05\n")
     result = run_main("op", tmp_path)
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
     assert "vref_v = 0.6\n" in result.stdout
     assert "idd_ua = 30\n" in result.stdout
 
@@ -402,7 +497,20 @@ def test_command_fails_on_garbled_input(tmp_path):
 
 def test_command_fails_without_its_folder():
     assert run_main("op", None).returncode == 2
-    assert run_main("noise", "/tmp").returncode == 2
+
+
+def test_command_fails_on_a_missing_noise_folder(tmp_path):
+    result = run_main("vref_noise", tmp_path / "absent")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+    assert "absent/noise.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_refuses_an_unknown_bench(tmp_path):
+    result = run_main("noise", tmp_path)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
 
 
 # ------------------------------------------------------------------------------

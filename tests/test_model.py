@@ -54,9 +54,23 @@ def test_thermal_voltage_at_27_c():
 def test_ideal_diodes_at_one_to_eight_give_nf_vt_ln_8():
     result = solve_core(ideal_point())
     expected = NF * thermal_voltage(CELSIUS) * math.log(8.0)
-    assert result["va"] - (result["vptat"] + (result["vb"] - result["vptat"])) == pytest.approx(0.0)
     assert result["vptat"] == pytest.approx(expected, rel=1e-9)
     assert result["i_q1"] == pytest.approx(result["i_q2"], rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.0, 5e-4, -5e-4])
+def test_solution_meets_each_branch_equation(offset):
+    # each node and branch current recomputed from the parts, with the
+    # offset's sign as VA - VB
+    point = ideal_point(offset=offset, mirror_b=1.001, mirror_out=0.997)
+    result = solve_core(point)
+    assert result["va"] - result["vb"] == pytest.approx(offset, abs=1e-12)
+    assert result["va"] == pytest.approx(point.q1.vbe(result["i_q1"]), abs=1e-12)
+    assert result["vb"] == pytest.approx(point.q2.vbe(result["i_q2"]) + result["vptat"], abs=1e-12)
+    assert result["vptat"] == pytest.approx(result["i_q2"] * R1, rel=1e-9)
+    assert result["i_a"] == pytest.approx(result["va"] / R2 + result["i_q1"], rel=1e-9)
+    assert 1.001 * result["i_a"] == pytest.approx(result["vb"] / R2 + result["i_q2"], rel=1e-9)
+    assert result["vref"] == pytest.approx(0.997 * result["i_a"] * R3, rel=1e-9)
 
 
 def test_swapped_area_ratio_fails_the_known_answer():
@@ -258,6 +272,43 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
 def test_a_stopped_analysis_fails(line):
     with pytest.raises(ModelError):
         bench.check_log("Circuit: whole\n" + line + "\nDone\n", "whole.sp")
+
+
+def write_tempco_run(folder, ends):
+    temperatures = np.array(bench.TEMPERATURES, dtype=float)
+    with open(os.path.join(folder, "tempco.txt"), "w") as handle:
+        handle.write("temperature vref end\n")
+        for celsius, end in zip(temperatures, ends):
+            handle.write(f"{celsius:.8e} {0.6:.8e} {end:.8e}\n")
+    with open(os.path.join(folder, "tempco_stop.txt"), "w") as handle:
+        handle.write("2.5e-05\n")
+
+
+def test_bench_takes_a_tempco_run_that_reached_every_stop(tmp_path):
+    write_tempco_run(tmp_path, [25e-6] * 12)
+    celsius, vref = bench.simulated_tempco(str(tmp_path))
+    assert list(celsius) == list(bench.TEMPERATURES)
+    assert vref[0] == pytest.approx(0.6)
+
+
+def test_bench_refuses_a_tempco_run_cut_short(tmp_path):
+    ends = [25e-6] * 12
+    ends[3] = 3.26e-6
+    write_tempco_run(tmp_path, ends)
+    with pytest.raises(ModelError, match="tempco run at 5 C ended at 3.26e-06 s"):
+        bench.simulated_tempco(str(tmp_path))
+
+
+def test_bench_refuses_a_tempco_run_without_its_stop(tmp_path):
+    write_tempco_run(tmp_path, [25e-6] * 12)
+    os.remove(os.path.join(tmp_path, "tempco_stop.txt"))
+    with pytest.raises(ModelError, match="cannot read"):
+        bench.simulated_tempco(str(tmp_path))
+
+
+def test_bench_refuses_an_unknown_argument():
+    with pytest.raises(ModelError, match="usage"):
+        bench.main(["agreement"])
 
 
 def test_a_clean_log_passes():

@@ -133,11 +133,12 @@ def test_lu_b_without_n_plus_says_so(tmp_path):
     assert "lu_b_margin" not in result
 
 
-def test_lu_b_without_a_tie_gives_no_distance(tmp_path):
+def test_lu_b_without_a_tie_is_a_violation(tmp_path):
     result = figures(tmp_path, {ACTIV: [(10, 0, 20, 1)]})
     assert result["lu_b_n_plus_areas"] == 1
     assert result["lu_b_ties"] == 0
     assert "lu_b_distance" not in result
+    assert rule_margins.violations(result) == ["1 N+ areas outside a well and no substrate tie"]
 
 
 # ------------------------------------------------------------------------------
@@ -238,6 +239,35 @@ def test_script_prints_figures(tmp_path):
     assert float(printed["lu_b_margin"]) == pytest.approx(1.0, abs=0.02)
     assert float(printed["metal1_wide_margin"]) == pytest.approx(0.08, abs=1e-3)
     assert printed["metal2_wide_lines"] == "0"
+
+
+def test_script_fails_on_a_tie_25_um_away(tmp_path):
+    path = write_gds(tmp_path / "block.gds", merged(tie(0, 0, 1, 1), {ACTIV: [(10, 0, 26, 1)]}))
+    result = run_script(path)
+    assert result.returncode == 1
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["lu_b_distance"]) == pytest.approx(25.0, abs=0.02)
+    assert "lu_b_margin is -5.0" in result.stderr
+
+
+def test_script_fails_on_n_plus_without_a_tie(tmp_path):
+    result = run_script(write_gds(tmp_path / "block.gds", {ACTIV: [(10, 0, 20, 1)]}))
+    assert result.returncode == 1
+    assert "lu_b_ties = 0" in result.stdout
+    assert "no substrate tie" in result.stderr
+
+
+def test_script_fails_on_a_negative_wide_margin(tmp_path):
+    result = run_script(write_gds(tmp_path / "block.gds", {METAL2: pair(0, 0.5, 0.20)}))
+    assert result.returncode == 1
+    assert "metal2_wide_margin is -0.0400 um" in result.stderr
+
+
+def test_script_passes_on_n_plus_within_reach_and_no_wide_lines(tmp_path):
+    path = write_gds(tmp_path / "block.gds", merged(tie(0, 0, 1, 1), {ACTIV: [(10, 0, 14, 1)]}))
+    result = run_script(path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
 
 
 def test_missing_gds_fails(tmp_path):
