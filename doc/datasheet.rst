@@ -111,7 +111,10 @@ EN    SEL1 SEL0   PAD carries
 --------------
 
 Every figure in this section comes from the clean-clone run of ``.ci/run``
-on commit ee2f6ef (2026-12-25), named run ee2f6ef in this document. In
+on commit ee2f6ef (2026-12-25), named run ee2f6ef in this document. The
+clean-clone run of commit bad896e (2026-12-26), whose benches solve with
+KLU and stop sooner, gave every row's worst figure of the table below to
+the printed digits, except model_agreement (0.0045 mV at fast). In
 signoff/bgr.toml the bipolar array, the resistor array and the mirror are
 simulated from the netlists extracted from their layouts (devices and
 wiring capacitance), and the seven other leaf cells from their schematics.
@@ -173,7 +176,7 @@ PAD against VA, 50 pF (pad_vbe)              at most 10 mV     1.94 mV          
 PAD against VPTAT, 50 pF (pad_ptat)          at most 10 mV     1.97 mV             2.14 mV      fast, 125 C, sample 33     ee2f6ef, extracted
 PAD against VREF, 50 pF (pad_vref)           at most 10 mV     1.94 mV             2.12 mV      fast, 125 C, sample 33     ee2f6ef, extracted
 model against transistors (model_agreement)  at most 2 mV      0.0031 mV           0.0043 mV    fast, 125 C                ee2f6ef, model
-model's own Vref at 27 C (model_vref)        0.570 to 0.630 V  0.6006 V            0.5987 V     fast                       ee2f6ef, model
+model's own Vref at 27 C (model_vref)        0.570 to 0.630 V  0.6006 V            0.6038 V     slow                       ee2f6ef, model
                                                                                                 (0.6038 V at slow)
 booster A loop gain (boost_gain_a)           at least 40 dB    50.90 dB            47.97 dB     slow, 100 Hz               ee2f6ef, extracted
 booster B loop gain (boost_gain_b)           at least 40 dB    50.92 dB            47.99 dB     slow, 100 Hz               ee2f6ef, extracted

@@ -333,6 +333,42 @@ booster to at least 40 dB (48 to 52 dB at tt, slow and fast in that run).
 With the fault, boost_gain_b reads -54.4 dB at tt and fails (``signoff sim``
 on a patched copy, 2026-12-25).
 
+1.18 Time step of the faster benches
+------------------------------------
+
+CI took 3139 s on eight cores (run 1b192fa), mostly in the op, test-mode
+and start-up benches, whose every step costs a factorisation of the whole
+IP. With ``option klu`` the factorisation of this circuit takes about a
+fifth of the time of Sparse 1.3, ngspice's default here, and the op bench
+gave the same Vref to 1 nV. Looser steps were tried next, each on the
+extracted core with ``signoff sim`` on scratch configurations outside
+signoff/ (2026-12-26):
+
+- The tempco deck with KLU and a 200 ns step stopped at 70 and 85 C on a
+  time step too small in the leak unit X0 of the extracted array, 4.27 us
+  into the supply ramp. The same deck with Sparse 1.3 stopped there too,
+  and with a 100 ns step both ran through. The tempco deck keeps 100 ns and
+  the op deck 50 ns.
+- The test-mode bench with pin edges of 300 ns and a step of 100 ns, over
+  its 40 samples at tt, slow and fast, stopped in 26 of 120 runs (17 at
+  tt, 7 at slow, 2 at fast) on a time step too small in the leak unit X383
+  or X0, most of them 0.1 us after EN began to rise. With 300 ns edges and
+  the 20 ns cap, sample 4 at tt still stopped, 0.1 us after the SEL0 edge,
+  where Sparse 1.3 ran through. With the 20 ns edges and cap of note 1.7,
+  KLU ran all 120 through, with the pad errors of run 1b192fa.
+- The start-up bench with a 100 ns step settled within 0.03 us of run
+  1b192fa, but its peak read 0.60146 V against 0.60109 V at tt, because the
+  coarser step cut the overshoot's shape. It keeps its 20 ns step.
+- The loops bench with KLU found no operating point at slow (singular
+  matrix on inner nodes of the resistor array), so the ac benches keep
+  Sparse 1.3.
+
+Every stop was in an open-emitter leak unit of the extracted array, whose
+self-heating node the extraction restores (note 1.14), and each solver met
+it on other samples, so a stop on a few samples says nothing about the
+rest. The benches therefore changed only their solver and their stop times,
+and section 14 compares their figures with run 1b192fa.
+
 2. Start-up ramps
 =================
 
@@ -788,14 +824,18 @@ The bench then runs the tempco deck itself on the whole IP and prints the
 largest difference. On nominal devices the model agrees within 3.2, 3.1 and
 3.9 uV at tt, slow and fast (``signoff sim signoff/bgr.toml model --corner
 tt,slow,fast`` on the extracted core, 2026-12-25, working tree on commit
-0072217), and within 3.1, 3.4 and 4.3 uV, each worst at 125 C, in the
-clean-clone run of commit ee2f6ef. Without the amplifier's systematic offset (-3.6 to -7.8 uV over
+0072217), within 3.1, 3.4 and 4.3 uV, each worst at 125 C, in the
+clean-clone run of commit ee2f6ef, and within 3.2, 3.4 and 4.5 uV in run
+bad896e, whose tempco deck stops at 25 us instead of 30 us. Without the amplifier's systematic offset (-3.6 to -7.8 uV over
 the three corners) the difference was 23 to 40 uV, so that term is the
 largest of the error terms on nominal devices. The mirror ratios came out as
 1 to nine digits, because the three branches share one booster design at the
 same drain voltage. The model's own Vref at 27 C is a row of the project's
 (model_vref), so that a fault in a drawn block shows in the model's
-prediction as well as in the transistors' figures.
+prediction as well as in the transistors' figures. That row takes its figure
+from the prediction bench (``model/bench.py prediction``), which runs the
+block decks alone and skips the whole-IP tempco deck, so that the R1 fault
+reruns only the block decks.
 
 Records too long for CI come from ``make model-records`` (model/records.py),
 which reads a sign-off run folder and the noise run. The bipolar spread from
@@ -862,7 +902,7 @@ fault                             row or check            effect
 ================================  ======================  ========================================
 Q2 emitter strapped to VA         LVS of bgr_qarray       one unit in the wrong branch
 R1 drawn with four units          model_vref              model's Vref 0.6659 V at tt
-booster B senses XA               boost_gain_b            loop gain of booster B -54.4 dB
+booster B senses XA               boost_gain_b            loop gain of booster B -54.4 dB at tt
 VBE and VREF codes swapped        logic_bench             96 failures
 ================================  ======================  ========================================
 
@@ -873,4 +913,73 @@ anyway. Only the loop probe shows that branch B is no longer regulated, so
 that fault is aimed at the booster's loop gain (note 1.17). The R1 fault moves the model's
 prediction, not its agreement, because the model reads R1 from the drawn
 array. Each figure above is from ``signoff sim`` on a patched copy at tt on
-2026-12-25; the sign-off run's own fault check is in the README.
+2026-12-25; the sign-off run's own fault check is in the README. In run
+bad896e the booster fault runs the boost bench, which reads each booster's
+gain at 100 Hz from one operating point, and the R1 fault the prediction
+bench, instead of the loops bench and the model bench with its tempco deck;
+they read -57.78 dB at slow and 0.6640 to 0.6692 V.
+
+
+14. Run time of the sign-off
+============================
+
+The clean-clone run of 1b192fa took 3139 s on eight cores. The benches were
+changed as in the table below, and each change was checked against that
+run (note 1.18).
+
+============  ===============================  ===============================
+bench         1b192fa                          now
+============  ===============================  ===============================
+op            Sparse, 50 ns step, 40 us        KLU, 50 ns step, 25 us
+startup       Sparse, 20 ns step, 60 us        KLU, 20 ns step, 30 us
+testmode      Sparse, 20 ns cap, codes 10 us   KLU, 20 ns cap, codes 7 us
+              apart, 42 us                     apart, 33 us
+tempco        Sparse, 100 ns step, 30 us       KLU, 100 ns step, 25 us
+loops         seven ramps at 50 ns             four ramps at 100 ns, one for
+                                               each state of the test pins
+psrr          ramp at 50 ns                    ramp at 100 ns
+boost         none                             one ramp at 100 ns, one
+                                               operating point
+prediction    none                             the model's block decks
+============  ===============================  ===============================
+
+Vref settles within 1 uV by 20 us at every corner and temperature of the
+op runs of 1b192fa, and the pad error within 1 uV of its final value 5 us
+after each code's edge, which set the new stop times. The ac benches keep
+Sparse 1.3 for their operating point, and their ramp only supplies the
+guesses, from which Newton iteration reaches the same point.
+
+The same points were then run with the old benches on commit 1b192fa
+(``signoff sim signoff/bgr.toml op startup testmode tempco loops psrr
+--corner tt,slow,fast --samples 4``, 2026-12-26) and compared with run
+bad896e, point by point, by a scratch script that was not kept. The largest
+difference of each figure, against the tolerance that the comparison set, is
+given below.
+
+=================================  ======  ===============  ==============
+figure                             points  largest change   tolerance
+=================================  ======  ===============  ==============
+op.vref_v                          39      0.4 uV           0.1 mV
+op.idd_ua                          39      0.03 nA
+startup.settle_us                  15      0.00002 us       0.2 us
+startup.vref_peak_v                15      0                0.1 mV
+tempco.tc_ppm                      3       0.0014 ppm/C     0.2 ppm/C
+testmode.err_*_mv                  12      0.063 uV         0.05 mV
+loops.pm_*_deg, gain_*_db          3       none printed     0.5 deg
+psrr.psrr_1k_db, psrr_100k_db      3       none printed
+=================================  ======  ===============  ==============
+
+The 39 op points are the three nominal runs and samples 1 to 4 at each
+corner and temperature of the window row; the 15 start-up points the
+nominal runs and samples 1 to 4 at each corner; the 12 test-mode points
+samples 1 to 4 at each corner. The boost bench gave each booster's gain of
+the loops bench to seven digits at every corner (47.97193, 47.98727 and
+47.97811 dB at slow), and the prediction bench the model bench's own
+vref_v. Over all samples, every row's worst figure in run bad896e is that of
+run ee2f6ef at the same corner, temperature and sample, to the printed
+digits; model_agreement moved from 4.3 to 4.5 uV.
+
+Run bad896e took 1021 s of wall time; the README gives each configuration
+and each bench. Its longest single run is the loops bench at fast (449 s),
+in which each of its seven operating points and fourteen ac analyses needs
+gmin stepping at 125 C.

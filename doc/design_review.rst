@@ -87,7 +87,8 @@ section 9 of the design notes gives the figures of that run.
      - medium
      - Op and startup runs of about 3 s of simulation and test-mode runs of
        about 6 s, saving only the nodes a figure needs.
-     - Wall time of the CI run, recorded in the README.
+     - Wall time of the CI run, recorded in the README: 1021 s on eight
+       cores in run bad896e (row 32).
    * - 9
      - An open select pin floats near mid-supply and an hv inverter on it
        draws about 20 uA.
@@ -355,3 +356,94 @@ The rows continue the review's numbering.
        circuit as drawn, and the model catches it through its own Vref, so
        it stands as the circuit fault that moves a figure of the model.
      - model_vref under the fault rarray_r1_short.
+
+6. Review of the sign-off
+=========================
+
+The sign-off itself was read against its evidence after the clean-clone run
+of 1b192fa: the scripts that judge the layout and the transients, the tests
+that guard them, the figures that the documents quote and the time that CI
+takes. Each repair is given below with its failing case and the test or run
+that covers it. The rows continue the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - layout/rule_margins.py exited 0 with a negative margin, and printed
+       nothing for a block with N+ areas and no substrate tie. A unit test
+       asserted that silence.
+     - high
+     - The script prints its figures and then exits 1 with the reason for
+       every negative margin and for N+ with no tie.
+     - Unit tests with a tie 25 um from the far end of an N+ area, with N+
+       and no tie, and with two wide Metal2 lines 0.20 um apart; ``make
+       margins`` in CI.
+   * - 31
+     - The op, start-up and tempco measurements took the last sample of a
+       transient without asking whether the run had reached its stop time.
+       A start-up stopped by a time step too small at 13 us would have
+       passed with a settling time of about 11 us.
+     - high
+     - Each transient deck writes its stop time beside its vectors, and
+       the tempco deck writes the last time point of each of its twelve
+       runs. The op, start-up, tempco and test-mode measurements and the
+       model's reading of its tempco run refuse a run that ended early.
+     - Unit tests on cut-short files for each of the five; the trial of
+       note 1.18 of the design notes, in which 26 test-mode runs stopped
+       early.
+   * - 32
+     - CI took 3139 s on eight cores against its aim of 30 minutes, 90 % of
+       the simulation in the op, test-mode and start-up benches and 590 s
+       in the planted faults.
+     - medium
+     - The transient benches solve with KLU, which factors this circuit
+       about five times faster than Sparse 1.3 to the same Vref within a
+       nanovolt, and stop once their figures are settled. The loops bench
+       keeps one transient for the runs that share their pins. The faults
+       are aimed at short benches (the boosters' gain from one operating
+       point, the model's Vref from its block decks), and the drawn blocks'
+       configurations run beside bgr.toml.
+     - Wall time of each configuration in the README, from run bad896e;
+       figures against run 1b192fa in section 14 of the design notes.
+   * - 33
+     - Two tests could not fail. The model test asserted VA - VB = 0, which
+       holds by construction, and the noise case of the measurement's
+       command line passed on a usage error, because the bench is named
+       vref_noise.
+     - low
+     - A test recomputes every branch equation from the model's solution
+       with an offset of either sign, and the noise case runs vref_noise on
+       a missing folder and needs the read error.
+     - Those tests in tests/test_model.py and tests/test_measure.py.
+   * - 34
+     - The documents said more than their run. model_vref's worst was
+       0.6038 V at slow (26.2 mV of room), not 0.5987 V at fast. The notes
+       gave the offset sweep's step as 2 uV where the bench takes 1 uV, and
+       the CI time's miss was written nowhere.
+     - low
+     - The README (run bad896e) and the datasheet (run ee2f6ef, which gave
+       the same figure) take each window row's worst as the figure nearest
+       its limit. The notes give both sweeps of the offset, and the README
+       the wall time of every configuration.
+     - The README's table of run bad896e and the datasheet's table of
+       results.
+   * - 35
+     - The 20 ns step cap of the test-mode bench and ``trtol=1`` cured solver
+       stops just after the pin edges in about one run in 120, which a
+       trial on a few samples would not show. A looser step could bring
+       them back.
+     - medium
+     - Pin edges of 300 ns with 100 ns steps were run on every sample at
+       every corner and 26 of the 120 test-mode runs stopped on a time step
+       too small in a leak unit of the extracted array. The bench keeps its
+       20 ns edges and cap, the op bench its 50 ns step and the tempco bench
+       its 100 ns step, and only the solver and the stop times changed.
+     - The test-mode bench's 120 samples with the kept step, and every
+       transient of the whole CI run (run bad896e).

@@ -390,6 +390,85 @@ def test_loop_in_the_other_state_fails():
 
 
 # ------------------------------------------------------------------------------
+# Booster gain from one operating point
+# ------------------------------------------------------------------------------
+
+def booster_runs(dc_gains, start=100.0):
+    """Each booster a loop of the given dc gain (before the probe's 1.5
+    divider) with its pole at 1 kHz, swept over one decade from START."""
+    frequency = np.logspace(np.log10(start), np.log10(start) + 1, 11)
+    runs = {}
+    for name, gain in zip(measure.BOOSTERS, dc_gains):
+        vdriver, vload, iprobe, _ = bilateral_probe(frequency, gain, (1e3,), 0.5)
+        runs[name] = (frequency, vdriver, vload, iprobe)
+    return runs
+
+
+def expected_db(dc_gain):
+    return 20 * np.log10(dc_gain / 1.5 / np.sqrt(1 + 0.1 ** 2))
+
+
+def test_boost_gains_are_each_boosters_own():
+    figures = measure.boost_figures(booster_runs((3000, 300, 30)))
+    assert figures["gain_a_db"] == pytest.approx(expected_db(3000), abs=0.01)
+    assert figures["gain_b_db"] == pytest.approx(expected_db(300), abs=0.01)
+    assert figures["gain_out_db"] == pytest.approx(expected_db(30), abs=0.01)
+
+
+def test_boost_gain_of_a_lost_loop_is_printed_low():
+    figures = measure.boost_figures(booster_runs((3000, 3e-3, 3000)))
+    assert figures["gain_b_db"] == pytest.approx(expected_db(3e-3), abs=0.01)
+    assert figures["gain_b_db"] < -50
+
+
+def test_boost_refuses_positive_feedback():
+    with pytest.raises(MeasureError, match="booster out: .*positive"):
+        measure.boost_figures(booster_runs((3000, 3000, -3000)))
+
+
+def test_boost_refuses_a_sweep_that_misses_100_hz():
+    with pytest.raises(MeasureError, match="starts at 1000 Hz"):
+        measure.boost_figures(booster_runs((3000, 3000, 3000), start=1000.0))
+
+
+def write_boost(folder, dc_gains, vref_op="0.6"):
+    for name, (frequency, vdriver, vload, iprobe) in booster_runs(dc_gains).items():
+        write_table(folder / f"boost_{name}.txt",
+                    ["frequency", "vdriver", "vdriver", "vload", "vload", "iprobe", "iprobe"],
+                    [frequency, vdriver.real, vdriver.imag, vload.real, vload.imag,
+                     iprobe.real, iprobe.imag])
+    if vref_op is not None:
+        (folder / "boost_op.txt").write_text(vref_op + "\n")
+
+
+def test_boost_files_give_the_gains(tmp_path):
+    write_boost(tmp_path, (300, 3000, 30))
+    figures = measure.measure_boost(str(tmp_path))
+    assert figures["gain_a_db"] == pytest.approx(expected_db(300), abs=0.01)
+    assert figures["gain_b_db"] == pytest.approx(expected_db(3000), abs=0.01)
+
+
+def test_boost_files_fail_without_the_operating_point_or_a_booster(tmp_path):
+    write_boost(tmp_path, (3000, 3000, 3000), vref_op=None)
+    with pytest.raises(MeasureError, match="cannot read .*boost_op.txt"):
+        measure.measure_boost(str(tmp_path))
+    (tmp_path / "boost_op.txt").write_text("0.05\n")
+    with pytest.raises(MeasureError, match="not the working state"):
+        measure.measure_boost(str(tmp_path))
+    (tmp_path / "boost_op.txt").write_text("0.6\n")
+    (tmp_path / "boost_out.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read .*boost_out.txt"):
+        measure.measure_boost(str(tmp_path))
+
+
+def test_boost_garbled_file_fails(tmp_path):
+    write_boost(tmp_path, (3000, 3000, 3000))
+    (tmp_path / "boost_b.txt").write_text("frequency vdriver\n100 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.measure_boost(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------------------
 

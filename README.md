@@ -51,11 +51,15 @@ The signal path is shown below.
 ## 2. Results
 
 All figures in the table below come from one run of `.ci/run` on a clean
-clone of commit ee2f6ef on 2026-12-25 (run ee2f6ef). It ran `signoff run` on
+clone of commit bad896e on 2026-12-26 (run bad896e). It ran `signoff run` on
 each configuration: signoff/bgr.toml (corners tt, slow and fast) ended
 SIGNOFF PASS, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each
-ended SIGNOFF PASS. The run took 3559 s of wall time on eight cores. The
-datasheet, doc/datasheet.rst, gives the figures with their curves.
+ended SIGNOFF PASS. The run took 1021 s of wall time on eight cores, and
+section 2.1 gives where the time went. Every row's worst figure is that of
+the earlier run ee2f6ef to the printed digits, except model_agreement
+(4.5 uV against 4.3 uV), because the tempco deck now stops at 25 us. The
+datasheet, doc/datasheet.rst, gives the figures of run ee2f6ef with their
+curves.
 
 In signoff/bgr.toml the bipolar array, the resistor array and the mirror
 are simulated from the netlists that signoff extracts from their drawn
@@ -88,8 +92,8 @@ with its place and its room to the limit.
 | pad_vbe | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_ptat | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_vref | at most 10 mV | 2.12 mV | fast, sample 33 | 7.9 mV | met |
-| model_agreement | at most 2 mV | 0.0043 mV (0.0031 at tt, 0.0034 at slow) | fast, 125 C | 2.0 mV | met, model against the extracted core |
-| model_vref | 0.570 to 0.630 V | 0.5987 V (0.6038 V at slow) | fast | 28.7 mV | met, model |
+| model_agreement | at most 2 mV | 0.0045 mV (0.0032 at tt, 0.0034 at slow) | fast, 125 C | 2.0 mV | met, model against the extracted core |
+| model_vref | 0.570 to 0.630 V | 0.6038 V (lowest 0.5987 V at fast) | slow | 26.2 mV | met, model |
 | logic_bench | 0 failures | 0 | Icarus | | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | | met |
 | logic_route | 0 violations | 0 | stock flow | | met |
@@ -98,8 +102,10 @@ with its place and its room to the limit.
 
 vref_peak, model_vref and the three boost_gain rows are the project's own
 rows in signoff/bgr.toml: the highest Vref during start-up, which the ADC
-input sees, against the ADC's 1.2 V supply, the model's own Vref at 27 C,
-and each booster's loop gain at 100 Hz. The spread of Vref over mismatch is
+input sees, against the ADC's 1.2 V supply, the model's own Vref at 27 C
+from its block decks alone (the prediction bench), and each booster's loop
+gain at 100 Hz from one operating point (the boost bench, which gives the
+loops bench's figures to the printed digits). The spread of Vref over mismatch is
 4.1 to 5.8 mV (one sigma) at every corner and temperature of the window row.
 The tempco row of each drawn block's own configuration, with that block
 extracted and the rest as schematics, gave 13.66 to 13.68, 13.55 to 13.56
@@ -107,13 +113,51 @@ and 21.94 to 21.96 ppm/C at tt, slow and fast.
 
 The four planted faults were each caught in the same run: the Q2 emitter
 strapped to VA fails LVS of bgr_qarray, R1 drawn one unit short moves the
-model's Vref out of its window (model_vref), booster B sensing XA fails
-boost_gain_b, and the swapped VBE and VREF codes fail logic_bench. The
+model's Vref out of its window (model_vref, 0.6640 to 0.6692 V), booster B
+sensing XA fails boost_gain_b (-57.78 dB at slow), and the swapped VBE and
+VREF codes fail logic_bench (96 failures). The
 output noise is an estimate from .noise at tt, outside CI: 509.5 nV/sqrt(Hz)
 at 1 kHz and 84.05 uV rms from 10 Hz to 100 kHz (`make noise` on commit
 ee2f6ef, design notes, section 11). The runs outside CI (crossings, process
 and mismatch together, start-up extras, mismatch by group, model records)
 are in doc/design_notes.rst, sections 8, 10 and 11.
+
+### 2.1 Run time
+
+The table below gives the wall time of each part of run bad896e on eight
+cores, from the lines that `make signoff` prints and the check times of
+each configuration's report.json. The three drawn blocks' configurations
+run beside signoff/bgr.toml, two cores each, so the whole run is that of
+bgr.toml and the build and unit tests before it.
+
+| part | wall time |
+|---|---|
+| whole `.ci/run` | 1021 s |
+| build, unit tests and margins | 27 s |
+| signoff/bgr.toml | 994 s |
+| its spec check (every row) | 774 s |
+| its fault check (three faults) | 220 s |
+| signoff/bgr_qarray.toml (DRC 110 s, spec 170 s, LVS fault 8 s) | 177 s |
+| signoff/bgr_mirror.toml (DRC 59 s, spec 94 s) | 94 s |
+| signoff/bgr_rarray.toml (DRC 12 s, spec 93 s) | 94 s |
+
+The simulation time of each bench of bgr.toml's spec check in the same run,
+read from the times of its run folders, is given below. The spec check
+takes longer than its simulation time over eight cores, because the loops
+run at fast (449 s) starts once the op runs are dispatched.
+
+| bench | runs | mean | longest | sum |
+|---|---|---|---|---|
+| op | 363 | 5.7 s | 12 s | 2056 s |
+| testmode | 120 | 15.7 s | 20 s | 1889 s |
+| loops | 3 | 190 s | 449 s | 571 s |
+| startup | 43 | 8.7 s | 10 s | 374 s |
+| model | 3 | 74 s | 87 s | 223 s |
+| boost | 3 | 59 s | 148 s | 177 s |
+| prediction | 3 | 40 s | 52 s | 119 s |
+| tempco | 3 | 32 s | 34 s | 97 s |
+| psrr | 3 | 23 s | 48 s | 70 s |
+| flow, logic | 2 | | 43 s | 43 s |
 
 ## 3. Pins
 
@@ -161,8 +205,10 @@ On a fresh machine two commands do all the set-up and the work:
 | `.ci/run` | installs what is missing, builds everything from source, runs the unit tests and `signoff run` on every configuration in signoff/, and prints `signoff/pending` |
 
 `.ci/run` calls `make check`, the test command: the unit tests, `signoff run`
-on each configuration in signoff/, and `make margins`, which prints the
-latch-up and wide-line margins of each drawn block.
+on each configuration in signoff/ (the drawn blocks' configurations beside
+bgr.toml, their reports printed after its own), and `make margins`, which
+prints the latch-up and wide-line margins of each drawn block and fails on
+a negative margin or on N+ with no substrate tie.
 
 The runs outside CI are make targets; their figures, with the dates they were
 run, are in doc/design_notes.rst, section 8.
@@ -218,7 +264,7 @@ C) the loops bench finds no operating point for its runs with the buffer on;
 it stands in the pending list with the figures of the runs that converged.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
-and temperature. Run ee2f6ef gives 4.1 to 5.8 mV on the extracted core; the
+and temperature. Run bad896e gives 4.1 to 5.8 mV on the extracted core; the
 area mismatch of the bipolar units is its largest part, about a third of the
 variance at 27 C and nearly half at 125 C in the group runs of `make
 mismatch-groups` (doc/design_notes.rst, section 3).
