@@ -19,10 +19,10 @@
 * a transient from a supply ramped from zero over 10 us, with the guesses of
 * the run before cleared. Its node voltages at the end become the node
 * guesses of the operating point at the full supply, which the ac analyses
-* start from. A run with the test pins of the run before keeps its guesses,
-* because the same transient would give them again. The operating point's
-* Vref is written down so that the measurement can refuse a run that is not
-* in the working state.
+* start from. A run with the test pins of the run before keeps its guesses
+* and operating point, because the same transient would give them again.
+* The operating point's Vref is written down so that the measurement can
+* refuse a run that is not in the working state.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,7 +61,6 @@ repeat 7
       let node = node + 1
     end
     destroy
-  end
 
 * the operating point at the full supply: Newton iteration from those
 * guesses, with gmin and source stepping and last a 20 us transient at the
@@ -69,14 +68,16 @@ repeat 7
 * iteration gets 1000 steps instead of 100 (itl1) and a smaller pivot
 * threshold (pivtol 1e-20 and pivrel 1e-5 for 1e-13 and 1e-3), without which
 * every fallback failed at 125 C with slow PMOS and the buffer on
-  alterparam vstart = $&vhigh
-  reset
-  optran 1 1 1 100n 20u 0
-  option itl1=1000 pivtol=1e-20 pivrel=1e-5
-  op
-  let vref_op = v(vref)
-  echo "$&vref_op" > loop_$loops[$&run]_op.txt
-  destroy
+    alterparam vstart = $&vhigh
+    reset
+    optran 1 1 1 100n 20u 0
+    option itl1=1000 pivtol=1e-20 pivrel=1e-5
+    op
+    let vref_op = v(vref)
+    set vrefop = "$&vref_op"
+    destroy
+  end
+  echo "$vrefop" > loop_$loops[$&run]_op.txt
 
 * voltage injection, then current injection
   set probe  = $probes[$&run]

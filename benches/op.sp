@@ -24,7 +24,7 @@ cadc     vref 0  2p
 cpad     pad  0  50p
 
 * KLU factors this circuit about five times faster than Sparse 1.3, to the
-* same Vref within a nanovolt. Vref settles within a microvolt by 20 us at
+* same Vref within a nanovolt. Vref settles within a microvolt by 18 us at
 * every corner, and the supply current is the mean of the last 5 us. Steps
 * of 200 ns stopped the tempco deck's runs at 70 and 85 C on a time step too
 * small, so the step stays at 50 ns.
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsupply)
 option klu
-let stop = 25u
+let stop = 20u
 echo "$&stop" > op_stop.txt
 tran 50n $&stop
 wrdata op.txt v(vref) i(vsupply)
