@@ -81,13 +81,15 @@ unit: python
 	$(VENV)/bin/python -m pytest -q tests
 
 # bgr.toml takes every core. The drawn blocks' configurations (DRC, LVS,
-# extraction and three tempco runs each) go alongside it on two cores each,
-# and their reports are printed after its own, each with its wall time.
+# extraction and three tempco runs each) go alongside it at the lowest
+# priority, so that they take the cores that bgr.toml leaves idle and never
+# delay its longest runs. Their reports are printed after its own, each with
+# its wall time.
 signoff: netlists layout python
 	@mkdir -p build/logs; \
 	for config in $(BLOCK_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    { start=$$(date +%s); signoff run $$config -j 2 > build/logs/$$name.log 2>&1; \
+	    { start=$$(date +%s); nice -n 19 signoff run $$config -j 2 > build/logs/$$name.log 2>&1; \
 	      echo "$$? $$(( $$(date +%s) - start ))" > build/logs/$$name.status; } & \
 	done; \
 	status=0; start=$$(date +%s); \
