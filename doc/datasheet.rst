@@ -112,7 +112,7 @@ EN    SEL1 SEL0   PAD carries
 
 Every figure in this section comes from the clean-clone run of ``.ci/run``
 on commit ee2f6ef (2026-12-25), named run ee2f6ef in this document. The
-clean-clone run of commit bad896e (2026-12-26), whose benches solve with
+clean-clone run of commit 973b2a3 (2026-12-26), whose benches solve with
 KLU and stop sooner, gave every row's worst figure of the table below to
 the printed digits, except model_agreement (0.0045 mV at fast). In
 signoff/bgr.toml the bipolar array, the resistor array and the mirror are

@@ -930,37 +930,40 @@ run (note 1.18).
 ============  ===============================  ===============================
 bench         1b192fa                          now
 ============  ===============================  ===============================
-op            Sparse, 50 ns step, 40 us        KLU, 50 ns step, 25 us
+op            Sparse, 50 ns step, 40 us        KLU, 50 ns step, 20 us
 startup       Sparse, 20 ns step, 60 us        KLU, 20 ns step, 30 us
 testmode      Sparse, 20 ns cap, codes 10 us   KLU, 20 ns cap, codes 7 us
               apart, 42 us                     apart, 33 us
 tempco        Sparse, 100 ns step, 30 us       KLU, 100 ns step, 25 us
-loops         seven ramps at 50 ns             four ramps at 100 ns, one for
-                                               each state of the test pins
+loops         seven ramps and operating        four ramps at 100 ns and four
+              points, ramps at 50 ns           operating points, one for each
+                                               state of the test pins
 psrr          ramp at 50 ns                    ramp at 100 ns
 boost         none                             one ramp at 100 ns, one
                                                operating point
 prediction    none                             the model's block decks
 ============  ===============================  ===============================
 
-Vref settles within 1 uV by 20 us at every corner and temperature of the
-op runs of 1b192fa, and the pad error within 1 uV of its final value 5 us
-after each code's edge, which set the new stop times. The ac benches keep
+In the 39 op runs of 1b192fa named below, Vref stands within 0.61 uV of its
+value at 40 us from 18 us on, and the pad error within 1 uV of its final
+value 5 us after each code's edge, which set the new stop times. The ac benches keep
 Sparse 1.3 for their operating point, and their ramp only supplies the
 guesses, from which Newton iteration reaches the same point.
 
 The same points were then run with the old benches on commit 1b192fa
 (``signoff sim signoff/bgr.toml op startup testmode tempco loops psrr
---corner tt,slow,fast --samples 4``, 2026-12-26) and compared with run
-bad896e, point by point, by a scratch script that was not kept. The largest
-difference of each figure, against the tolerance that the comparison set, is
-given below.
+--corner tt,slow,fast --samples 4``, 2026-12-26) and compared with the
+clean-clone run of commit 973b2a3, point by point, by a scratch script that
+was not kept. That run of the old benches was stopped once the nominal loops
+and psrr runs had ended, so those two benches are compared at the three
+corners alone. The largest difference of each figure, against the tolerance
+that the comparison was held to, is given below.
 
 =================================  ======  ===============  ==============
 figure                             points  largest change   tolerance
 =================================  ======  ===============  ==============
-op.vref_v                          39      0.4 uV           0.1 mV
-op.idd_ua                          39      0.03 nA
+op.vref_v                          39      0.5 uV           0.1 mV
+op.idd_ua                          39      0.38 nA
 startup.settle_us                  15      0.00002 us       0.2 us
 startup.vref_peak_v                15      0                0.1 mV
 tempco.tc_ppm                      3       0.0014 ppm/C     0.2 ppm/C
@@ -975,11 +978,15 @@ nominal runs and samples 1 to 4 at each corner; the 12 test-mode points
 samples 1 to 4 at each corner. The boost bench gave each booster's gain of
 the loops bench to seven digits at every corner (47.97193, 47.98727 and
 47.97811 dB at slow), and the prediction bench the model bench's own
-vref_v. Over all samples, every row's worst figure in run bad896e is that of
+vref_v. Over all samples, every row's worst figure in run 973b2a3 is that of
 run ee2f6ef at the same corner, temperature and sample, to the printed
 digits; model_agreement moved from 4.3 to 4.5 uV.
 
-Run bad896e took 1021 s of wall time; the README gives each configuration
-and each bench. Its longest single run is the loops bench at fast (449 s),
-in which each of its seven operating points and fourteen ac analyses needs
-gmin stepping at 125 C.
+The clean-clone runs took 1021 s (bad896e), 1092 s (70794bf) and 1097 s
+(ef330d4), with the drawn blocks' configurations beside bgr.toml at normal
+priority, and 977 s (973b2a3) with them at the lowest priority, which
+leaves bgr.toml every core it can use. The README gives each configuration
+and each bench of run 973b2a3. Its longest single runs are the loops bench
+at fast (405 s), in which every operating point and ac analysis needs gmin
+stepping at 125 C, and the boost bench at fast (174 s), which signoff
+starts after the other rows' runs and runs again for the booster fault.

@@ -87,8 +87,8 @@ section 9 of the design notes gives the figures of that run.
      - medium
      - Op and startup runs of about 3 s of simulation and test-mode runs of
        about 6 s, saving only the nodes a figure needs.
-     - Wall time of the CI run, recorded in the README: 1021 s on eight
-       cores in run bad896e (row 32).
+     - Wall time of the CI run, recorded in the README: 977 s on eight
+       cores in run 973b2a3 (row 32).
    * - 9
      - An open select pin floats near mid-supply and an hv inverter on it
        draws about 20 uA.
@@ -406,12 +406,14 @@ that covers it. The rows continue the review's numbering.
      - The transient benches solve with KLU, which factors this circuit
        about five times faster than Sparse 1.3 to the same Vref within a
        nanovolt, and stop once their figures are settled. The loops bench
-       keeps one transient for the runs that share their pins. The faults
-       are aimed at short benches (the boosters' gain from one operating
-       point, the model's Vref from its block decks), and the drawn blocks'
-       configurations run beside bgr.toml.
-     - Wall time of each configuration in the README, from run bad896e;
-       figures against run 1b192fa in section 14 of the design notes.
+       keeps one transient and one operating point for the runs that share
+       their test pins. The faults are aimed at short benches (the
+       boosters' gain from one operating point, the model's Vref from its
+       block decks), and the drawn blocks' configurations run beside
+       bgr.toml at the lowest priority.
+     - Wall time of each configuration in the README, 977 s in all in run
+       973b2a3; figures against run 1b192fa in section 14 of the design
+       notes.
    * - 33
      - Two tests could not fail. The model test asserted VA - VB = 0, which
        holds by construction, and the noise case of the measurement's
@@ -428,11 +430,11 @@ that covers it. The rows continue the review's numbering.
        gave the offset sweep's step as 2 uV where the bench takes 1 uV, and
        the CI time's miss was written nowhere.
      - low
-     - The README (run bad896e) and the datasheet (run ee2f6ef, which gave
+     - The README (run 973b2a3) and the datasheet (run ee2f6ef, which gave
        the same figure) take each window row's worst as the figure nearest
        its limit. The notes give both sweeps of the offset, and the README
        the wall time of every configuration.
-     - The README's table of run bad896e and the datasheet's table of
+     - The README's table of run 973b2a3 and the datasheet's table of
        results.
    * - 35
      - The 20 ns step cap of the test-mode bench and ``trtol=1`` cured solver
@@ -446,4 +448,4 @@ that covers it. The rows continue the review's numbering.
        20 ns edges and cap, the op bench its 50 ns step and the tempco bench
        its 100 ns step, and only the solver and the stop times changed.
      - The test-mode bench's 120 samples with the kept step, and every
-       transient of the whole CI run (run bad896e).
+       transient of the whole CI run (run 973b2a3).

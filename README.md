@@ -51,10 +51,10 @@ The signal path is shown below.
 ## 2. Results
 
 All figures in the table below come from one run of `.ci/run` on a clean
-clone of commit bad896e on 2026-12-26 (run bad896e). It ran `signoff run` on
+clone of commit 973b2a3 on 2026-12-26 (run 973b2a3). It ran `signoff run` on
 each configuration: signoff/bgr.toml (corners tt, slow and fast) ended
 SIGNOFF PASS, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each
-ended SIGNOFF PASS. The run took 1021 s of wall time on eight cores, and
+ended SIGNOFF PASS. The run took 977 s of wall time on eight cores, and
 section 2.1 gives where the time went. Every row's worst figure is that of
 the earlier run ee2f6ef to the printed digits, except model_agreement
 (4.5 uV against 4.3 uV), because the tempco deck now stops at 25 us. The
@@ -124,40 +124,50 @@ are in doc/design_notes.rst, sections 8, 10 and 11.
 
 ### 2.1 Run time
 
-The table below gives the wall time of each part of run bad896e on eight
+The table below gives the wall time of each part of run 973b2a3 on eight
 cores, from the lines that `make signoff` prints and the check times of
 each configuration's report.json. The three drawn blocks' configurations
-run beside signoff/bgr.toml, two cores each, so the whole run is that of
-bgr.toml and the build and unit tests before it.
+run beside signoff/bgr.toml at the lowest priority, so they take only the
+cores that it leaves idle, and the whole run is that of bgr.toml and the
+build and unit tests before it.
 
 | part | wall time |
 |---|---|
-| whole `.ci/run` | 1021 s |
-| build, unit tests and margins | 27 s |
-| signoff/bgr.toml | 994 s |
-| its spec check (every row) | 774 s |
-| its fault check (three faults) | 220 s |
-| signoff/bgr_qarray.toml (DRC 110 s, spec 170 s, LVS fault 8 s) | 177 s |
-| signoff/bgr_mirror.toml (DRC 59 s, spec 94 s) | 94 s |
-| signoff/bgr_rarray.toml (DRC 12 s, spec 93 s) | 94 s |
+| whole `.ci/run` | 977 s |
+| build, unit tests and margins | 30 s |
+| signoff/bgr.toml | 947 s |
+| its spec check (every row) | 724 s |
+| its fault check (three faults) | 222 s |
+| signoff/bgr_qarray.toml, beside it (DRC 114 s, spec 721 s, LVS fault 7 s) | 728 s |
+| signoff/bgr_mirror.toml, beside it (DRC 581 s, spec 639 s) | 640 s |
+| signoff/bgr_rarray.toml, beside it (DRC 621 s, spec 657 s) | 657 s |
 
-The simulation time of each bench of bgr.toml's spec check in the same run,
-read from the times of its run folders, is given below. The spec check
-takes longer than its simulation time over eight cores, because the loops
-run at fast (449 s) starts once the op runs are dispatched.
+The blocks' checks take a few seconds to two minutes each on idle cores (run
+bad896e, which ran them at normal priority, gave 94 to 177 s for each
+configuration); here they wait for bgr.toml's cores. The wall time of each
+run of bgr.toml's spec check in run 973b2a3, read from the times of its run
+folders, is given below. The spec check ends with the boost bench at fast
+(174 s), which signoff starts after the other rows' runs, and the loops
+bench at fast (405 s), in which every operating point and ac analysis
+needs gmin stepping at 125 C.
 
 | bench | runs | mean | longest | sum |
 |---|---|---|---|---|
-| op | 363 | 5.7 s | 12 s | 2056 s |
-| testmode | 120 | 15.7 s | 20 s | 1889 s |
-| loops | 3 | 190 s | 449 s | 571 s |
-| startup | 43 | 8.7 s | 10 s | 374 s |
-| model | 3 | 74 s | 87 s | 223 s |
-| boost | 3 | 59 s | 148 s | 177 s |
-| prediction | 3 | 40 s | 52 s | 119 s |
-| tempco | 3 | 32 s | 34 s | 97 s |
-| psrr | 3 | 23 s | 48 s | 70 s |
-| flow, logic | 2 | | 43 s | 43 s |
+| testmode | 120 | 15.3 s | 19 s | 1841 s |
+| op | 363 | 4.1 s | 7 s | 1485 s |
+| loops | 3 | 173 s | 405 s | 518 s |
+| startup | 43 | 8.8 s | 10 s | 377 s |
+| model | 3 | 80 s | 94 s | 241 s |
+| boost | 3 | 68 s | 174 s | 204 s |
+| prediction | 3 | 44 s | 57 s | 131 s |
+| tempco | 3 | 36 s | 37 s | 109 s |
+| psrr | 3 | 24 s | 48 s | 72 s |
+| flow, logic | 2 | | 52 s | 52 s |
+
+The clean-clone runs of the earlier commits of this sign-off took 1021 s
+(bad896e), 1092 s (70794bf, the same benches) and 1097 s (ef330d4, the op
+bench to 20 us and one operating point for each pin state in the loops
+bench), each with the blocks' configurations at normal priority.
 
 ## 3. Pins
 
@@ -206,7 +216,8 @@ On a fresh machine two commands do all the set-up and the work:
 
 `.ci/run` calls `make check`, the test command: the unit tests, `signoff run`
 on each configuration in signoff/ (the drawn blocks' configurations beside
-bgr.toml, their reports printed after its own), and `make margins`, which
+bgr.toml at the lowest priority, their reports printed after its own), and
+`make margins`, which
 prints the latch-up and wide-line margins of each drawn block and fails on
 a negative margin or on N+ with no substrate tie.
 
@@ -264,7 +275,7 @@ C) the loops bench finds no operating point for its runs with the buffer on;
 it stands in the pending list with the figures of the runs that converged.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
-and temperature. Run bad896e gives 4.1 to 5.8 mV on the extracted core; the
+and temperature. Run 973b2a3 gives 4.1 to 5.8 mV on the extracted core; the
 area mismatch of the bipolar units is its largest part, about a third of the
 variance at 27 C and nearly half at 125 C in the group runs of `make
 mismatch-groups` (doc/design_notes.rst, section 3).
