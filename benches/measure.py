@@ -499,7 +499,7 @@ def loops_figures(runs, report=None):
 
 def boost_figures(runs):
     """runs maps each booster to (frequency, vdriver, vload, iprobe) from one
-    operating point with Vref vref_op. Each booster's loop gain in dB at the
+    operating point. Each booster's loop gain in dB at the
     sweep's first frequency, which must be GAIN_FREQUENCY. A gain above unity
     with positive feedback is refused; a loop that is lost reads low."""
     figures = {}

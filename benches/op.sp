@@ -23,9 +23,10 @@ xdut     vdd 0 vref pad en sel1 sel0  bgr_top
 cadc     vref 0  2p
 cpad     pad  0  50p
 
-* KLU factors this circuit about five times faster than Sparse 1.3, to the
-* same Vref within a nanovolt. Vref settles within a microvolt by 18 us at
-* every corner, and the supply current is the mean of the last 5 us. Steps
+* KLU factors this circuit about five times faster than Sparse 1.3, and gave
+* the same Vref within a nanovolt in a run at tt and -40 C. Vref settles
+* within a microvolt by 18 us at every corner, and the supply current is the
+* mean of the last 5 us. Steps
 * of 200 ns stopped the tempco deck's runs at 70 and 85 C on a time step too
 * small, so the step stays at 50 ns.
 .control

@@ -990,3 +990,71 @@ and each bench of run 973b2a3. Its longest single runs are the loops bench
 at fast (405 s), in which every operating point and ac analysis needs gmin
 stepping at 125 C, and the boost bench at fast (174 s), which signoff
 starts after the other rows' runs and runs again for the booster fault.
+
+
+15. Wiring of the drawn blocks
+==============================
+
+Extraction is capacitance only (section 7), so no run of the project holds
+the resistance of the drawn wiring. The table below estimates each path that
+carries DC current in the three drawn blocks. These are estimates, not
+simulations. Each resistance was worked out from the geometry that the
+drawing scripts lay down (layout/bgr_rarray.tcl, bgr_qarray.tcl and
+bgr_mirror.tcl), with the sheet and via resistances of the kit's typical
+interconnect table (sg13g2_typ.itf: Metal1 0.110 Ohm/sq, Metal2 to Metal4
+0.088 Ohm/sq, 9 Ohm a Via1 to Via3 cut). The poly contacts of the rppd bars
+are taken as part of the kit's rppd device. The currents are those of the
+model at tt (section 10): 2.11 uA in Q1, Q2 and R1, 3.01 uA in each R2 and
+5.12 uA in R3 at 27 C. Each path's voltage was turned into a change of Vref
+through the core's linearised branch equations at the same point. A
+raised foot of R1 moves Vref by -4.78 times the rise, a raised Q1 emitter
+by +5.35, a raised foot of R2A by +0.33, of R2B by -0.91, and of R3 by
++1.00, and these five add up to 0.99 for a common ground shift. The slope
+column is the error's change from -40 to 125 C over 165 K, in ppm/C of
+0.600 V. It takes the model's currents at each end and an assumed 3.0e-3/K
+for metal and vias, which the kit's table does not give.
+
+The ring of bgr_rarray was worked out as a loop of 0.16 um Metal1, 241 um
+round, with the strings' feet on it and the VSS label at the middle of its
+left side. The feet lie 93.6 (R1), 108.3 (R3), 128.8 (R2B) and 129.8 um
+(R2A) along the ring from the label. The calculations ran in a scratch
+script that was not kept.
+
+==============================  =========================================  =======  ========  ==========  ===========
+block and path                  wiring                                     R (Ohm)  current   Vref (uV)   slope (ppm/C)
+==============================  =========================================  =======  ========  ==========  ===========
+bgr_rarray, string feet         guard ring, Metal1 0.16 um, 241 um round   (loop)   13.2 uA   -1909       -7.7
+bgr_rarray, R1 wiring           Metal2 links 0.2 um, 74 um, 10 vias        125      2.11 uA   -1264       -13.9
+bgr_rarray, R3 wiring           Metal2 links 0.2 um, 86 um, 28 vias        300      5.12 uA   +1535       +7.2
+bgr_rarray, R2A wiring          Metal1 links 0.46 um, 84 um, 6 vias        85       3.01 uA   +84         +0.02
+bgr_rarray, R2B wiring          Metal1 links 0.46 um, 84 um, 6 vias        85       3.01 uA   -232        -0.07
+bgr_qarray, Q1 emitters to VSS  Metal3 row buses 0.5 um, Metal4 columns    3.2      2.11 uA   +36         +0.39
+bgr_qarray, VA to Q1            Metal3 row buses 0.5 um, Metal4 columns    3.1      2.11 uA   +35         +0.38
+bgr_qarray, VB to Q2            Metal3 row buses 0.5 um, Metal4 columns    1.1      2.11 uA   -11         -0.12
+bgr_qarray, Q2 emitters, VPTAT  Metal3 row buses 0.5 um, Metal4 columns    1.1      2.11 uA   -11         -0.12
+bgr_mirror, source rail to O    Metal1 rail 0.8 um, 35 um, to the VDD pin  (rail)   15.3 uA   -5          below 0.05
+bgr_mirror, source rail to B    Metal1 rail 0.8 um, 35 um, to the VDD pin  (rail)   15.3 uA   +6          below 0.05
+sum                                                                                           -1736       -13.9
+==============================  =========================================  =======  ========  ==========  ===========
+
+In bgr_qarray each resistance is the mean drop of the units' paths over
+the net's current. The per-unit paths are a Metal2 stub and a Via2 to the
+row bus, the row bus to both column buses through one Via3 each, and the
+left column bus to the port. The column buses' share is an upper estimate,
+which leaves out the tap strips' Metal1 in parallel. In bgr_mirror the rail's
+drop at each unit's source changes that unit's current by gm/Id (about
+1.8/V) times the drop. Only the differences between branches move Vref,
+through the output ratio and, for branch B, through the amplifier's
+balance. The drains, gates and the leak units' nets carry no current that
+reaches Vref: the cascodes' output resistance isolates the drains, and the
+leak units draw at most about 11 nA. Wiring outside the blocks is not drawn
+(section 7) and is not in the table.
+
+The sum is -1.74 mV at 27 C and -13.9 ppm/C, against the plan's budget of
+0.2 mV and 1 ppm/C (the plan, section 7). Most of it comes from four
+entries: the strings' return through the guard ring, and the single vias
+and narrow links of R1 and R3, whose errors partly cancel. The redraw with a
+star ground, a Kelvin strap to R1's foot and via arrays in the strings is
+still to be done. The budget miss stands in signoff/pending as
+core-wiring-budget. No run has checked the table by adding these
+resistances to a copy of the extracted netlist.

@@ -259,9 +259,10 @@ The sources are arranged as in the following table.
 Every row of the specification is met in the sign-off run, and the items
 that stand in `signoff/pending`, which CI prints, are the project's own:
 the EN input at half the supply, a bench that compares the transistor
-decoder with its RTL, the core's top-level wiring, one crossing of the
-loops bench outside CI, and two findings about the kit's DRC deck, outside
-the project.
+decoder with its RTL, the core's top-level wiring, the estimated wiring
+error of the drawn blocks against its budget, one crossing of the loops
+bench outside CI, and two findings about the kit's DRC deck, outside the
+project.
 
 With EN held at half the supply (a tester that leaves it floating), the IP
 draws 241 uA at tt (`make startup-extras`, 2026-12-25), against the 40 uA of
@@ -273,6 +274,14 @@ netlist. Only the three blocks of the core are drawn, not the wiring of the
 core's top level between them. At one crossing outside CI (fs, 3.63 V, 125
 C) the loops bench finds no operating point for its runs with the buffer on;
 it stands in the pending list with the figures of the runs that converged.
+
+Extraction is capacitance only, so the drawn blocks' wiring resistance is in
+no run. doc/design_notes.rst, section 15, estimates each current-carrying
+path from the drawing scripts and the kit's interconnect table. Its sum
+moves Vref by about -1.74 mV and -13.9 ppm/C at tt, against the plan's
+budget of 0.2 mV and 1 ppm/C. Most of it comes from the strings' return
+through the resistor array's guard ring and from the single vias of R1 and
+R3. That redraw is pending (core-wiring-budget).
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. Run 973b2a3 gives 4.1 to 5.8 mV on the extracted core; the
