@@ -168,6 +168,15 @@ process-mc: netlists python
 mismatch-groups: netlists python
 	$(VENV)/bin/python runs/mismatch_groups.py --samples 20 --jobs $(RUN_JOBS) --out build/sim/mm_groups
 
+# Vref at tt and fast with the drawn wiring's resistances added to copies of
+# the extracted netlists, one path at a time and all together. WIRING_PATHS
+# is a file of paths with their resistance and their place in the netlist.
+.PHONY: wiring-check
+WIRING_PATHS ?= runs/wiring_first_drawing.json
+wiring-check: netlists layout python
+	WIRING_PATHS=$(WIRING_PATHS) WIRING_JOBS=$(RUN_JOBS) signoff sim runs/wiring.toml wiring \
+	    --corner tt,fast --samples 0 -j 2 --out build/sim/wiring
+
 # ------------------------------------------------------------------------------
 # Noise, model records and datasheet plots
 # ------------------------------------------------------------------------------

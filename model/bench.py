@@ -54,9 +54,9 @@ def write_spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def includes():
+def includes(netlist=None):
     return (f".include {environment('SIGNOFF_HEADER')}\n"
-            f".include {environment('SIGNOFF_NETLIST')}")
+            f".include {netlist or environment('SIGNOFF_NETLIST')}")
 
 
 def block_deck(name, folder, control="", output=None):
@@ -72,14 +72,15 @@ def block_deck(name, folder, control="", output=None):
     return path
 
 
-def tempco_deck(folder):
-    """The tempco bench itself, with the corner's models and cells."""
+def tempco_deck(folder, netlist=None):
+    """The tempco bench itself, with the corner's models and its cells, or
+    those of another NETLIST."""
     with open(os.path.join(ROOT, "benches", "tempco.sp")) as handle:
         lines = handle.read().splitlines()
     body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in lines[1:]]
     path = os.path.join(folder, "whole.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join([lines[0], includes()] + body) + "\n")
+        handle.write("\n".join([lines[0], includes(netlist)] + body) + "\n")
     return path
 
 
