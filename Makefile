@@ -71,6 +71,13 @@ margins: layout python
 	    $(VENV)/bin/python layout/rule_margins.py $$gds || exit 1; \
 	done
 
+# Wiring resistance of each drawn block's current paths, from its GDS and the
+# kit's typical interconnect table
+.PHONY: wiring
+wiring: layout python
+	@mkdir -p build/wiring
+	$(VENV)/bin/python layout/wiring.py build/gds --json build/wiring/paths.json
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------

@@ -271,6 +271,11 @@ foreach name {R1 R2A R2B R3} {
         [llength $unit_columns($name)] [expr {$total / [llength $unit_columns($name)]}]]
 }
 
+# column, kind and width of each element, in string order from the port
+foreach name {R1 R2A R2B R3} {
+    puts [format "string %-4s %-5s %s" $name $port_name($name) $start($name)]
+}
+
 # ------------------------------------------------------------------------------
 # Bars and guard ring
 # ------------------------------------------------------------------------------
