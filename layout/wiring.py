@@ -832,14 +832,44 @@ def table_rows(paths):
     return rows
 
 
+# Each path's figure name and its place in the block's extracted netlist, for
+# runs/wiring_check.py: in series with a port, on the rail of the devices
+# that run to a drain, or as a network among the strings' feet and ground.
+PLACES = {
+    ("bgr_rarray", "R1 wiring"):            ("r1_wiring",     {"port": "VPTAT"}),
+    ("bgr_rarray", "R2A wiring"):           ("r2a_wiring",    {"port": "VA"}),
+    ("bgr_rarray", "R2B wiring"):           ("r2b_wiring",    {"port": "VB"}),
+    ("bgr_rarray", "R3 wiring"):            ("r3_wiring",     {"port": "VREF"}),
+    ("bgr_rarray", "ring"):                 ("ring",          {"feet": {"R1_FOOT": "VPTAT", "R2A_FOOT": "VA",
+                                                                        "R2B_FOOT": "VB", "R3_FOOT": "VREF"},
+                                                               "ground": "VSS"}),
+    ("bgr_qarray", "VA to Q1 collectors"):  ("q1_collectors", {"port": "VA"}),
+    ("bgr_qarray", "VSS to Q1 emitters"):   ("q1_emitters",   {"port": "VSS"}),
+    ("bgr_qarray", "VB to Q2 collectors"):  ("q2_collectors", {"port": "VB"}),
+    ("bgr_qarray", "VPTAT to Q2 emitters"): ("q2_emitters",   {"port": "VPTAT"}),
+    ("bgr_mirror", "VDD to A sources"):     ("mirror_a",      {"drain": "XA", "rail": "VDD"}),
+    ("bgr_mirror", "VDD to B sources"):     ("mirror_b",      {"drain": "XB", "rail": "VDD"}),
+    ("bgr_mirror", "VDD to O sources"):     ("mirror_o",      {"drain": "XO", "rail": "VDD"}),
+}
+
+
+def node(terminal):
+    """A foot terminal's name as the node that the check gives it."""
+    return terminal.replace(" foot", "_FOOT")
+
+
 def records(paths):
     found = []
     for path in paths:
-        record = {"block": path.block, "path": path.name, "kind": path.kind, "terminals": path.terminals}
+        if (path.block, path.name) not in PLACES:
+            raise WiringError(f"{path.block}: no place in the netlist for the path {path.name}")
+        identity, place = PLACES[(path.block, path.name)]
+        record = {"id": identity, "block": path.block, "path": path.name, "kind": path.kind,
+                  "terminals": path.terminals, "insert": place}
         if path.kind == "series":
             record["ohms"] = path.ohms
         else:
-            record["resistors"] = [[a, b, ohms] for a, b, ohms in path.resistors]
+            record["resistors"] = [[node(a), node(b), ohms] for a, b, ohms in path.resistors]
         found.append(record)
     return found
 
@@ -858,6 +888,7 @@ def main(arguments):
     try:
         interconnect = read_itf(options.itf or kit_itf())
         paths = all_paths(options.folder, interconnect, options.mesh, options.block or BLOCKS)
+        found = records(paths)
     except WiringError as error:
         print(f"wiring.py: {error}", file=sys.stderr)
         return 1
@@ -874,7 +905,7 @@ def main(arguments):
         if folder:
             os.makedirs(folder, exist_ok=True)
         with open(options.json, "w") as handle:
-            json.dump(records(paths), handle, indent=1)
+            json.dump(found, handle, indent=1)
             handle.write("\n")
     return 0
 

@@ -342,3 +342,19 @@ def test_mirror_script_values(tmp_path):
     script.write_text("set order {D A D}\n")
     with pytest.raises(WiringError, match="sets no unit_pitch"):
         wiring.read_mirror_script(str(script))
+
+
+def test_records_carry_each_path_with_its_place_and_feet_as_nodes():
+    paths = [wiring.Path("bgr_rarray", "R1 wiring", "series", 2.5, None, ["VPTAT", "R1 foot"]),
+             wiring.Path("bgr_rarray", "ring", "network", None,
+                         [("VSS", "R1 foot", 64.0), ("R1 foot", "R3 foot", 10.0)],
+                         ["VSS", "R1 foot", "R3 foot"])]
+    series, ring = wiring.records(paths)
+    assert (series["id"], series["insert"], series["ohms"]) == ("r1_wiring", {"port": "VPTAT"}, 2.5)
+    assert ring["resistors"] == [["VSS", "R1_FOOT", 64.0], ["R1_FOOT", "R3_FOOT", 10.0]]
+    assert ring["insert"]["ground"] == "VSS"
+
+
+def test_records_refuse_a_path_with_no_place():
+    with pytest.raises(WiringError):
+        wiring.records([wiring.Path("bgr_rarray", "R9 wiring", "series", 1.0, None, ["VX", "R9 foot"])])
