@@ -17,7 +17,7 @@ xboosto  VDD VSS XO YO VBN                       bgr_boost
 * ------------------------------------------------------------------------------
 * Bipolar and resistor arrays
 * ------------------------------------------------------------------------------
-xqarray  VA VB VPTAT VREF VSS                    bgr_qarray
+xqarray  VA VB VPTAT VREF VSS VSS                bgr_qarray
 xrarray  VA VB VPTAT VREF VSS                    bgr_rarray
 
 * ------------------------------------------------------------------------------

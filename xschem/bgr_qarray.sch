@@ -10,11 +10,14 @@ bgr_qarray.sch  bipolar core with its leak units
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 -130 0 1 {name=p1 lab=VA}
 C {lab_pin.sym} -20 -100 0 0 {name=p2 lab=VA}
-C {lab_pin.sym} 20 -70 0 1 {name=p3 lab=VSS}
+C {lab_pin.sym} 20 -70 0 1 {name=p3 lab=Q1_EMITTER}
 C {lab_pin.sym} 20 -100 0 1 {name=p4 lab=VSS}
 T {16 separate units: the kit draws each
 instance's area with sigma 10 %, so the
-count, not Nx, sets VBE matching} 60 -140 0 0 0.2 0.2 {}
+count, not Nx, sets VBE matching.
+Emitters on a port of their own, joined to
+VSS one level up, so that no tie current
+shares their metal} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 70 0 1 {name=p5 lab=VB}
 C {lab_pin.sym} -20 100 0 0 {name=p6 lab=VB}
@@ -48,4 +51,5 @@ C {iopin.sym} -400 -340 0 0 {name=p30 lab=VA}
 C {iopin.sym} -400 -320 0 0 {name=p31 lab=VB}
 C {iopin.sym} -400 -300 0 0 {name=p32 lab=VPTAT}
 C {iopin.sym} -400 -280 0 0 {name=p33 lab=VREF}
-C {iopin.sym} -400 -260 0 0 {name=p34 lab=VSS}
+C {iopin.sym} -400 -260 0 0 {name=p35 lab=Q1_EMITTER}
+C {iopin.sym} -400 -240 0 0 {name=p34 lab=VSS}

@@ -11,7 +11,7 @@
 * Q2's emitters meet R1 at VPTAT in the core; here VPTAT is held at ground, so
 * VB is VBE of the Q2 group alone. The source on VREF reads the leak of the
 * 128 units there, whose emitters are open.
-xarray  va vb vptat vref 0  bgr_qarray
+xarray  va vb vptat vref 0 0  bgr_qarray
 iq1     0 va     dc 1u
 iq2     0 vb     dc 1u
 vptat   vptat 0  dc 0
