@@ -18,7 +18,7 @@ xboosto  VDD VSS XO YO VBN                       bgr_boost
 * Bipolar and resistor arrays
 * ------------------------------------------------------------------------------
 xqarray  VA VB VPTAT VREF VSS                    bgr_qarray
-xrarray  VA VB VPTAT VREF VSS                    bgr_rarray
+xrarray  VA VB VPTAT VREF VSS VSS VSS VSS VSS    bgr_rarray
 
 * ------------------------------------------------------------------------------
 * Error amplifier, bias and start-up

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * One source sets VA, VB and VREF together through ammeters, so each string
 * is read at the voltages that the core gives its nodes.
-xarray  va vb vptat vref 0  bgr_rarray
+xarray  va vb vptat vref 0 0 0 0 0  bgr_rarray
 vnode   node  0     dc 0.6
 vr2a    node  va    dc 0
 vr2b    node  vb    dc 0
