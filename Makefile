@@ -179,8 +179,8 @@ mismatch-groups: netlists python
 # the extracted netlists, one path at a time and all together. WIRING_PATHS
 # is a file of paths with their resistance and their place in the netlist.
 .PHONY: wiring-check
-WIRING_PATHS ?= runs/wiring_first_drawing.json
-wiring-check: netlists layout python
+WIRING_PATHS ?= build/wiring/paths.json
+wiring-check: netlists wiring
 	WIRING_PATHS=$(WIRING_PATHS) WIRING_JOBS=$(RUN_JOBS) signoff sim runs/wiring.toml wiring \
 	    --corner tt,fast --samples 0 -j 2 --out build/sim/wiring
 

@@ -65,7 +65,7 @@ class WiringError(Exception):
 Interconnect = namedtuple("Interconnect", "sheet via")
 Terminal     = namedtuple("Terminal", "name layer shape")
 Piece        = namedtuple("Piece", "sink sources")
-Path         = namedtuple("Path", "block name kind ohms resistors terminals")
+Path         = namedtuple("Path", "block name ohms terminals")
 
 
 def layer_number(layer):
@@ -505,45 +505,34 @@ class Connectivity:
 
 
 # ==============================================================================
-# bgr_rarray, strings of rppd units and the guard ring
+# bgr_rarray, strings of rppd units from their ports to their feet
 # ==============================================================================
 
-def read_string_order(log_path):
-    """Port and elements (first column, kind, width) of each string, from
-    the lines that layout/bgr_rarray.tcl prints to its log."""
-    if not os.path.isfile(log_path):
-        raise WiringError(f"no log {log_path}")
-    strings = {}
-    with open(log_path) as handle:
-        for line in handle:
-            match = re.match(r"string\s+(\S+)\s+(\S+)\s+(.*)$", line.strip())
-            if not match:
-                continue
-            elements = [(int(column), kind, int(width))
-                        for column, kind, width in re.findall(r"\{(\d+) (\w+) (\d+)\}", match.group(3))]
-            if not elements:
-                raise WiringError(f"{log_path}: string {match.group(1)} has no elements")
-            strings[match.group(1)] = (match.group(2), elements)
-    if not strings:
-        raise WiringError(f"{log_path} holds no string order")
-    return strings
+# each string's top port and foot port
+STRING_PORTS = {
+    "R1":  ("VPTAT", "R1_FOOT"),
+    "R2A": ("VA",    "R2A_FOOT"),
+    "R2B": ("VB",    "R2B_FOOT"),
+    "R3":  ("VREF",  "R3_FOOT"),
+}
 
 
-def unit_order(elements):
-    """Columns that carry a string's current in turn: a pair is two units in
-    series, a shunt its units in parallel."""
-    order = []
-    for column, kind, width in elements:
-        if kind == "shunt":
-            order.append(list(range(column, column + width)))
-        else:
-            order.extend([c] for c in range(column, column + width))
-    return order
+def read_rarray_script(path):
+    """Bar character of each column from the left, and the string of each
+    character, from the literal map of layout/bgr_rarray.tcl."""
+    if not os.path.isfile(path):
+        raise WiringError(f"no script {path}")
+    with open(path) as handle:
+        text = handle.read()
+    bars = re.search(r'^set\s+map\s+"([^"]+)"', text, re.M)
+    body = tcl_braces(text, "array set bar_string {")
+    if bars is None or body is None:
+        raise WiringError(f"{path} sets no map or bar_string")
+    return bars.group(1), dict(re.findall(r"(\S+)\s+(\S+)", body))
 
 
 class ResistorArray:
-    """Heads of the rppd bars of a block and the nets that join them, with
-    the ring under the VSS label taken out of Metal1."""
+    """Heads of the rppd bars of a block and the nets that join them."""
 
     def __init__(self, block):
         self.block = block
@@ -570,41 +559,36 @@ class ResistorArray:
                 raise WiringError(f"{block.path}: bar {column} lacks a head")
 
         self.ports = block.ports()
-        if "VSS" not in self.ports or self.ports["VSS"].layer != "Metal1":
-            raise WiringError(f"{block.path} has no VSS label on Metal1")
-        self.vss = self.ports["VSS"]
-        ring = list(block.metal("Metal1").interacting(db.Region(block.to_dbu(self.vss.shape))).each())
-
-        # Without the ring each string's foot is a net of its own, which
-        # holds the Via1 cuts that land on the ring.
-        self.nets = Connectivity(block, ring)
-        self.landings = {}
-        for cut in block.region(VIAS[0][1]).interacting(db.Region(ring[0])).each():
-            self.landings.setdefault(self.nets.net("Via1", cut), []).append(cut)
+        self.nets = Connectivity(block)
         self.head_net = {key: self.nets.net("Metal1", block.to_dbu(head.shape)) for key, head in self.heads.items()}
         self.on_net = {}
         for key, net in self.head_net.items():
             if net is not None:
                 self.on_net.setdefault(net, []).append(key)
 
-    def string(self, name, port, order):
-        """Metal pieces of one string from its port to its foot, traced
-        through the drawn nets, and the foot's terminal."""
-        own = {c for group in order for c in group}
+    def port_net(self, port):
         net = self.nets.net(port.layer, self.block.to_dbu(port.shape))
-        entries = sorted(self.on_net.get(net, [])) if net is not None else []
+        if net is None:
+            raise WiringError(f"{self.block.path}: port {port.name} sits on no net")
+        return net
+
+    def string(self, name, port, foot, own):
+        """Metal pieces of one string from its port to its foot, traced
+        through the drawn nets. OWN are the columns that the map gives the
+        string, each of which the trace must pass exactly once."""
+        foot_net = self.port_net(foot)
+        entries = sorted(self.on_net.get(self.port_net(port), []))
         pieces = [Piece(port, [self.heads[key] for key in entries])]
         visited = []
-        foot = None
-        while foot is None:
+        while True:
             after = f"bar {visited[-1]}" if visited else port.name
             if not entries:
                 raise WiringError(f"{name}: the net after {after} joins no head")
             if any(c not in own for c, _ in entries):
                 raise WiringError(f"{name}: the net after {after} joins heads {entries} of another string")
             visited.append(sorted(c for c, _ in entries))
-            if len(visited) > len(order):
-                break
+            if len(visited) > len(own):
+                raise WiringError(f"{name}: the trace passes more elements than the string has bars")
 
             exits = [(c, -side) for c, side in entries]
             exit_nets = {self.head_net[key] for key in exits}
@@ -613,15 +597,14 @@ class ResistorArray:
             net = exit_nets.pop()
             following = sorted(key for key in self.on_net.get(net, []) if key not in exits)
 
-            if net in self.landings:
+            if net == foot_net:
                 if following:
                     raise WiringError(f"{name}: its foot net also joins heads {following}")
-                cuts = db.Region(self.landings[net])
-                foot = Terminal(f"{name} foot", "Metal1", self.block.to_um(db.Polygon(cuts.bbox())))
                 pieces.append(Piece(foot, [self.heads[key] for key in exits]))
-            elif not following:
-                raise WiringError(f"{name}: it ends at bar {exits[0][0]} with no foot on the ring")
-            elif len(exits) == 1:
+                break
+            if not following:
+                raise WiringError(f"{name}: it ends at bar {exits[0][0]} away from {foot.name}")
+            if len(exits) == 1:
                 pieces.append(Piece(self.heads[exits[0]], [self.heads[key] for key in following]))
             elif len(following) == 1:
                 pieces.append(Piece(self.heads[following[0]], [self.heads[key] for key in exits]))
@@ -629,33 +612,29 @@ class ResistorArray:
                 raise WiringError(f"{name}: a piece joins parallel heads {exits} to parallel heads {following}")
             entries = following
 
-        if visited != order:
-            raise WiringError(f"{name}: the drawn string runs through columns {visited}, the log gives {order}")
-        return pieces, foot
+        passed = sorted(c for group in visited for c in group)
+        if passed != sorted(own):
+            raise WiringError(f"{name}: the drawn string passes columns {passed}, the map gives {sorted(own)}")
+        return pieces
 
 
-def rarray_paths(block, log_path, interconnect, mesh=None):
-    strings = read_string_order(log_path)
+def rarray_paths(block, script_path, interconnect, mesh=None, strings=STRING_PORTS):
+    bars, bar_string = read_rarray_script(script_path)
     array = ResistorArray(block)
+    if len(bars) != array.columns:
+        raise WiringError(f"{script_path}: the map has {len(bars)} columns, {block.path} {array.columns} bars")
 
     paths = []
-    feet = []
-    for name, (port_name, elements) in strings.items():
-        if port_name not in array.ports:
-            raise WiringError(f"{block.path} has no label {port_name} for {name}")
-        for column, _, width in elements:
-            if column + width > array.columns:
-                raise WiringError(f"{log_path}: {name} reaches column {column + width - 1} "
-                                  f"of {array.columns} bars")
-        port = array.ports[port_name]
-        pieces, foot = array.string(name, port, unit_order(elements))
-        feet.append(foot)
+    for name, (top, bottom) in strings.items():
+        for port in (top, bottom):
+            if port not in array.ports:
+                raise WiringError(f"{block.path} has no label {port} for {name}")
+        own = [column for column, bar in enumerate(bars) if bar_string.get(bar) == name]
+        if not own:
+            raise WiringError(f"{script_path}: the map has no bar of {name}")
+        pieces = array.string(name, array.ports[top], array.ports[bottom], own)
         ohms = string_resistance(block, pieces, interconnect, mesh)
-        paths.append(Path(block.name, f"{name} wiring", "series", ohms, None, [port.name, foot.name]))
-
-    terminals = [array.vss] + feet
-    ring = terminal_network(block, terminals, interconnect, mesh)
-    paths.append(Path(block.name, "ring", "network", None, ring.resistors(), [t.name for t in terminals]))
+        paths.append(Path(block.name, f"{name} wiring", ohms, [top, bottom]))
     return paths
 
 
@@ -741,7 +720,7 @@ def qarray_paths(block, script_path, interconnect, mesh=None):
         network = terminal_network(block, [ports[net]] + terminals, interconnect, mesh)
         share = 1.0 / len(terminals)
         ohms = network.effective_resistance(net, {terminal.name: share for terminal in terminals})
-        paths.append(Path(block.name, f"{net} to Q{kind} {label}s", "series", ohms, None,
+        paths.append(Path(block.name, f"{net} to Q{kind} {label}s", ohms,
                           [net, f"{len(terminals)} {label}s"]))
     return paths
 
@@ -799,7 +778,7 @@ def mirror_paths(block, script_path, interconnect, mesh=None):
         network = terminal_network(block, [ports["VDD"]] + sources, interconnect, mesh)
         share = 1.0 / len(sources)
         ohms = network.effective_resistance("VDD", {source.name: share for source in sources})
-        paths.append(Path(block.name, f"VDD to {branch} sources", "series", ohms, None,
+        paths.append(Path(block.name, f"VDD to {branch} sources", ohms,
                           ["VDD", ", ".join(source.name for source in sources)]))
     return paths
 
@@ -813,7 +792,7 @@ def all_paths(folder, interconnect, mesh=None, names=BLOCKS, scripts=HERE):
     for name in names:
         block = Block(os.path.join(folder, f"{name}.gds"))
         if name == "bgr_rarray":
-            paths += rarray_paths(block, os.path.join(folder, "bgr_rarray.log"), interconnect, mesh)
+            paths += rarray_paths(block, os.path.join(scripts, "bgr_rarray.tcl"), interconnect, mesh)
         elif name == "bgr_qarray":
             paths += qarray_paths(block, os.path.join(scripts, "bgr_qarray.tcl"), interconnect, mesh)
         else:
@@ -822,40 +801,25 @@ def all_paths(folder, interconnect, mesh=None, names=BLOCKS, scripts=HERE):
 
 
 def table_rows(paths):
-    rows = []
-    for path in paths:
-        if path.kind == "series":
-            rows.append((path.block, path.name, " to ".join(path.terminals), path.ohms))
-        else:
-            for a, b, ohms in path.resistors:
-                rows.append((path.block, path.name, f"{a} to {b}", ohms))
-    return rows
+    return [(path.block, path.name, " to ".join(path.terminals), path.ohms) for path in paths]
 
 
 # Each path's figure name and its place in the block's extracted netlist, for
-# runs/wiring_check.py: in series with a port, on the rail of the devices
-# that run to a drain, or as a network among the strings' feet and ground.
+# runs/wiring_check.py: in series with a port, or on the rail of the devices
+# that run to a drain.
 PLACES = {
-    ("bgr_rarray", "R1 wiring"):            ("r1_wiring",     {"port": "VPTAT"}),
-    ("bgr_rarray", "R2A wiring"):           ("r2a_wiring",    {"port": "VA"}),
-    ("bgr_rarray", "R2B wiring"):           ("r2b_wiring",    {"port": "VB"}),
-    ("bgr_rarray", "R3 wiring"):            ("r3_wiring",     {"port": "VREF"}),
-    ("bgr_rarray", "ring"):                 ("ring",          {"feet": {"R1_FOOT": "VPTAT", "R2A_FOOT": "VA",
-                                                                        "R2B_FOOT": "VB", "R3_FOOT": "VREF"},
-                                                               "ground": "VSS"}),
-    ("bgr_qarray", "VA to Q1 collectors"):  ("q1_collectors", {"port": "VA"}),
-    ("bgr_qarray", "VSS to Q1 emitters"):   ("q1_emitters",   {"port": "VSS"}),
-    ("bgr_qarray", "VB to Q2 collectors"):  ("q2_collectors", {"port": "VB"}),
-    ("bgr_qarray", "VPTAT to Q2 emitters"): ("q2_emitters",   {"port": "VPTAT"}),
-    ("bgr_mirror", "VDD to A sources"):     ("mirror_a",      {"drain": "XA", "rail": "VDD"}),
-    ("bgr_mirror", "VDD to B sources"):     ("mirror_b",      {"drain": "XB", "rail": "VDD"}),
-    ("bgr_mirror", "VDD to O sources"):     ("mirror_o",      {"drain": "XO", "rail": "VDD"}),
+    ("bgr_rarray", "R1 wiring"):                 ("r1_wiring",     {"port": "VPTAT"}),
+    ("bgr_rarray", "R2A wiring"):                ("r2a_wiring",    {"port": "VA"}),
+    ("bgr_rarray", "R2B wiring"):                ("r2b_wiring",    {"port": "VB"}),
+    ("bgr_rarray", "R3 wiring"):                 ("r3_wiring",     {"port": "VREF"}),
+    ("bgr_qarray", "VA to Q1 collectors"):       ("q1_collectors", {"port": "VA"}),
+    ("bgr_qarray", "Q1_EMITTER to Q1 emitters"): ("q1_emitters",   {"port": "Q1_EMITTER"}),
+    ("bgr_qarray", "VB to Q2 collectors"):       ("q2_collectors", {"port": "VB"}),
+    ("bgr_qarray", "VPTAT to Q2 emitters"):      ("q2_emitters",   {"port": "VPTAT"}),
+    ("bgr_mirror", "VDD to A sources"):          ("mirror_a",      {"drain": "XA", "rail": "VDD"}),
+    ("bgr_mirror", "VDD to B sources"):          ("mirror_b",      {"drain": "XB", "rail": "VDD"}),
+    ("bgr_mirror", "VDD to O sources"):          ("mirror_o",      {"drain": "XO", "rail": "VDD"}),
 }
-
-
-def node(terminal):
-    """A foot terminal's name as the node that the check gives it."""
-    return terminal.replace(" foot", "_FOOT")
 
 
 def records(paths):
@@ -864,19 +828,14 @@ def records(paths):
         if (path.block, path.name) not in PLACES:
             raise WiringError(f"{path.block}: no place in the netlist for the path {path.name}")
         identity, place = PLACES[(path.block, path.name)]
-        record = {"id": identity, "block": path.block, "path": path.name, "kind": path.kind,
-                  "terminals": path.terminals, "insert": place}
-        if path.kind == "series":
-            record["ohms"] = path.ohms
-        else:
-            record["resistors"] = [[node(a), node(b), ohms] for a, b, ohms in path.resistors]
-        found.append(record)
+        found.append({"id": identity, "block": path.block, "path": path.name,
+                      "terminals": path.terminals, "ohms": path.ohms, "insert": place})
     return found
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="wiring.py")
-    parser.add_argument("folder", help="folder of the drawn blocks' GDS and the log of bgr_rarray.tcl")
+    parser.add_argument("folder", help="folder of the drawn blocks' GDS")
     parser.add_argument("--json", help="file for the paths' resistances")
     parser.add_argument("--itf", help="interconnect table, by default the kit's typical one")
     parser.add_argument("--mesh", type=float, help="triangulate the metal, with this largest triangle in um2")

@@ -63,6 +63,7 @@ def block_deck(name, folder, control="", output=None):
     with open(os.path.join(ROOT, "model", "decks", f"{name}.sp")) as handle:
         text = handle.read()
     text = text.replace("@includes", includes())
+    text = text.replace("@core", f".include {ROOT}/spice/bgr_core.spice")
     text = text.replace("@temperatures", " ".join(str(t) for t in TEMPERATURES))
     text = text.replace("@sweep", DIODE_SWEEP)
     text = text.replace("@control", control)

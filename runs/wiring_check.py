@@ -20,7 +20,12 @@ from measure import WORKING_VREF, MeasureError, tempco_figures, tempco_run  # no
 from model.bench import tempco_deck, write_spiceinit, run_ngspice  # noqa: E402
 from model.vref_model import ModelError  # noqa: E402
 
-PATHS_FILE  = os.path.join(ROOT, "runs", "wiring_first_drawing.json")
+PATHS_FILE  = os.path.join(ROOT, "build", "wiring", "paths.json")
+CORE_FILE   = os.path.join(ROOT, "spice", "bgr_core.spice")
+STAR        = "bgr_star"
+
+# A strap that the baseline leaves out is this small instead.
+STRAP_OFF   = 1e-6
 JOBS        = 3
 
 # The tempco deck's own transient step, then half of it for a run again
@@ -43,8 +48,8 @@ class WiringError(Exception):
 # ==============================================================================
 
 def read_paths(path):
-    """Path entries of a wiring file: id, block, path, ohms or resistors, and
-    where the wiring sits in the block's netlist."""
+    """Path entries of a wiring file: id, block, path, ohms, and where the
+    wiring sits in the block's netlist."""
     try:
         with open(path) as handle:
             entries = json.load(handle)
@@ -67,11 +72,7 @@ def read_paths(path):
         if entry["id"] in seen:
             raise WiringError(f"{path}: path id {entry['id']} appears twice")
         seen.add(entry["id"])
-        if "resistors" in entry:
-            for resistor in entry["resistors"]:
-                if len(resistor) != 3 or float(resistor[2]) <= 0:
-                    raise WiringError(f"{path}: {entry['id']} has a resistor that is not (a, b, ohms > 0)")
-        elif float(entry.get("ohms", 0)) <= 0:
+        if float(entry.get("ohms", 0)) <= 0:
             raise WiringError(f"{path}: {entry['id']} has no positive ohms")
     return entries
 
@@ -162,60 +163,6 @@ def insert_sources(lines, block, drain, rail, ohms, name):
     return lines[:start + 1] + body + lines[end:]
 
 
-def string_feet(body, port, ground):
-    """Resistor devices that end the string from PORT at GROUND: the string's
-    devices are followed node by node, never through GROUND."""
-    devices = []
-    for index, line in enumerate(body):
-        words = line.split()
-        if len(words) >= 3 and not words[0].startswith(("*", ".", "+")) and words[0][0] in "xXrR" \
-                and "=" not in words[1] and "=" not in words[2]:
-            devices.append((index, words[1].lower(), words[2].lower()))
-    ground = ground.lower()
-    reached, frontier, feet, used = {port.lower()}, [port.lower()], [], set()
-    while frontier:
-        node = frontier.pop()
-        for index, first, second in devices:
-            if index in used or node not in (first, second):
-                continue
-            other = second if first == node else first
-            if other == node:
-                continue
-            used.add(index)
-            if other == ground:
-                feet.append(index)
-            elif other not in reached:
-                reached.add(other)
-                frontier.append(other)
-    if not feet:
-        raise WiringError(f"the string from {port} never reaches {ground}")
-    return feet
-
-
-def insert_feet(lines, block, feet, ground, resistors, name):
-    """A network among GROUND and the strings' feet: each string named in
-    FEET (foot name: port) leaves GROUND for a foot node of its own."""
-    start, end, _ = subckt_span(lines, block)
-    body = lines[start + 1:end]
-    existing = node_names(body)
-    for foot, port in feet.items():
-        if foot.lower() in existing:
-            raise WiringError(f"{block} already has a node {foot}")
-        for index in string_feet(body, port, ground):
-            words = body[index].split()
-            for position in (1, 2):
-                if words[position].lower() == ground.lower():
-                    words[position] = foot
-            body[index] = " ".join(words)
-    known = {ground.lower()} | {foot.lower() for foot in feet}
-    for number, (first, second, ohms) in enumerate(resistors):
-        for node in (first, second):
-            if node.lower() not in known:
-                raise WiringError(f"{name}: {node} is neither {ground} nor a foot")
-        body.append(wire_line(f"{name}_{number}", first, second, float(ohms)))
-    return lines[:start + 1] + body + lines[end:]
-
-
 def without_self_heating(lines):
     """Extraction drops the schematic's selft=0 from the npn13G2 units, and a
     leak unit's open emitter can then drive its thermal node to NaN on the
@@ -238,12 +185,49 @@ def apply_path(lines, entry):
     if "drain" in where:
         return insert_sources(lines, entry["block"], where["drain"], where["rail"],
                               float(entry["ohms"]), name)
-    if "feet" in where:
-        if "resistors" not in entry:
-            raise WiringError(f"{entry['id']}: feet need a network of resistors")
-        return insert_feet(lines, entry["block"], where["feet"], where["ground"],
-                           entry["resistors"], name)
     raise WiringError(f"{entry['id']}: no known place in {sorted(where)}")
+
+
+# ==============================================================================
+# Ground star
+# ==============================================================================
+
+def star_straps(lines):
+    """Name, figure name and resistance of each strap of the core's ground
+    star, in the order of the file."""
+    start, end, _ = subckt_span(lines, STAR)
+    straps = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            continue
+        values = [word for word in words[4:] if word.lower().startswith("r=")]
+        if len(words) < 4 or words[3].lower() != WIRE_MODEL.lower() or len(values) != 1:
+            raise WiringError(f"{STAR}: {line.strip()!r} is not a strap of {WIRE_MODEL} with one R")
+        try:
+            ohms = float(values[0][2:])
+        except ValueError:
+            raise WiringError(f"{STAR}: {line.strip()!r} has no number for R")
+        if ohms <= 0:
+            raise WiringError(f"{STAR}: {words[0]} has R = {ohms}")
+        identity = "star_" + re.sub(r"^xstrap_?", "", words[0].lower())
+        straps.append((words[0], identity, ohms))
+    if not straps:
+        raise WiringError(f"{STAR} holds no strap")
+    return straps
+
+
+def with_straps(lines, values):
+    """The core's file with the star's straps at the resistances given by
+    name, the others as they stand."""
+    start, end, _ = subckt_span(lines, STAR)
+    edited = list(lines)
+    for index in range(start + 1, end):
+        words = edited[index].split()
+        if words and words[0] in values:
+            edited[index] = " ".join(f"R={values[words[0]]:.6g}" if word.lower().startswith("r=") else word
+                                     for word in words)
+    return edited
 
 
 # ==============================================================================
@@ -289,8 +273,9 @@ def with_step(deck, step):
     return edited
 
 
-def run_variant(folder, netlist_lines, name):
-    """The tempco deck on one copy of the netlist, in a folder of its own.
+def run_variant(folder, name, cells, core):
+    """The tempco deck on one copy of the cells' netlist and of the core's
+    file, in a folder of its own.
 
     A leak unit's open emitter can stop one of the twelve transients on a
     time step too small, so a stopped run is run once more with half the
@@ -299,12 +284,19 @@ def run_variant(folder, netlist_lines, name):
     os.makedirs(place, exist_ok=True)
     write_spiceinit(place)
     netlist = os.path.join(place, "cells.spice")
-    with open(netlist, "w") as handle:
-        handle.write("\n".join(netlist_lines) + "\n")
+    core_copy = os.path.join(place, os.path.basename(CORE_FILE))
+    for path, lines in ((netlist, cells), (core_copy, core)):
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
     deck = tempco_deck(place, netlist)
+    with open(deck) as handle:
+        text = handle.read()
+    included = f".include {CORE_FILE}"
+    if text.count(included) != 1:
+        raise WiringError(f"the tempco deck includes {CORE_FILE} {text.count(included)} times, once expected")
+    text = text.replace(included, f".include {core_copy}")
+
     for attempt, step in enumerate(STEPS):
-        with open(deck) as handle:
-            text = handle.read()
         with open(deck, "w") as handle:
             handle.write(with_step(text, step))
         try:
@@ -330,20 +322,33 @@ def main(arguments):
     if not folder or not netlist or not os.environ.get("SIGNOFF_HEADER"):
         raise WiringError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER must be set; run under signoff")
     with open(netlist) as handle:
-        lines = without_self_heating(handle.read().splitlines())
+        cells = without_self_heating(handle.read().splitlines())
+    with open(CORE_FILE) as handle:
+        core = handle.read().splitlines()
     shutil.copy(paths_file, os.path.join(folder, "paths.json"))
 
-    variants = {"baseline": lines}
-    every = lines
+    # The baseline leaves out the block paths and the star's straps; each
+    # row adds one, "star" adds the straps as the sign-off simulates them,
+    # and "every" adds everything.
+    straps = star_straps(core)
+    off = {name: STRAP_OFF for name, _, _ in straps}
+    core_off = with_straps(core, off)
+    variants = {"baseline": (cells, core_off)}
+    every = cells
     for entry in entries:
-        variants[entry["id"]] = apply_path(lines, entry)
+        variants[entry["id"]] = (apply_path(cells, entry), core_off)
         every = apply_path(every, entry)
-    variants["every"] = every
+    for name, identity, ohms in straps:
+        if identity in variants:
+            raise WiringError(f"strap {name} takes the figure name {identity} of a path")
+        variants[identity] = (cells, with_straps(core, dict(off, **{name: ohms})))
+    variants["star"] = (cells, core)
+    variants["every"] = (every, core)
 
     jobs = int(os.environ.get("WIRING_JOBS", JOBS))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_variant, folder, text, name)
-                   for name, text in variants.items()}
+        futures = {name: pool.submit(run_variant, folder, name, *texts)
+                   for name, texts in variants.items()}
         results = {name: future.result() for name, future in futures.items()}
     runs = {name: run for name, (run, _) in results.items()}
     again = [name for name, (_, attempt) in results.items() if attempt]
@@ -351,23 +356,25 @@ def main(arguments):
     ends = {name: end_points(*run) for name, run in runs.items()}
     baseline = ends["baseline"]
     nominal = baseline[1]
+    rows = [(entry["id"], f"{entry['block']}, {entry['path']}") for entry in entries]
+    rows += [(identity, f"{STAR}, {name}") for name, identity, _ in straps]
     total_uv, total_ppm = 0.0, 0.0
-    for entry in entries:
-        uv, ppm = change(baseline, ends[entry["id"]], nominal)
+    for identity, what in rows:
+        uv, ppm = change(baseline, ends[identity], nominal)
         total_uv += uv
         total_ppm += ppm
-        print(f"# {entry['block']}, {entry['path']}")
-        print(f"{entry['id']}_uv = {uv:.2f}")
-        print(f"{entry['id']}_ppm = {ppm:.4f}")
-    every_uv, every_ppm = change(baseline, ends["every"], nominal)
-    tc_base = tempco_figures(*runs["baseline"])["tc_ppm"]
-    tc_every = tempco_figures(*runs["every"])["tc_ppm"]
+        print(f"# {what}")
+        print(f"{identity}_uv = {uv:.2f}")
+        print(f"{identity}_ppm = {ppm:.4f}")
     print(f"sum_uv = {total_uv:.2f}")
     print(f"sum_ppm = {total_ppm:.4f}")
-    print(f"every_uv = {every_uv:.2f}")
-    print(f"every_ppm = {every_ppm:.4f}")
-    print(f"tc_ppm = {tc_base:.4f}")
-    print(f"tc_every_ppm = {tc_every:.4f}")
+    for name in ("star", "every"):
+        uv, ppm = change(baseline, ends[name], nominal)
+        print(f"{name}_uv = {uv:.2f}")
+        print(f"{name}_ppm = {ppm:.4f}")
+    for name in ("baseline", "star", "every"):
+        label = "tc_ppm" if name == "baseline" else f"tc_{name}_ppm"
+        print(f"{label} = {tempco_figures(*runs[name])['tc_ppm']:.4f}")
     print(f"runs_again = {len(again)}")
 
 

@@ -242,12 +242,12 @@ def test_command_line_fails_without_the_blocks(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# A string of three rppd bars on a guard ring
+# A string of three rppd bars from its port to its foot
 # ------------------------------------------------------------------------------
-# Bar 0 alone, then bars 1 and 2 as a pair. The port P reaches bar 0's
-# bottom head on Metal2 through one cut, a Metal1 strip joins the top heads
-# of bars 0 and 1 and another the bottom heads of bars 1 and 2, and bar 2's
-# top head lands on the ring through one cut up and one cut down.
+# Bar 0 alone, then bars 1 and 2 in series. The port P reaches bar 0's bottom
+# head on Metal2 through one cut, a Metal1 strip joins the top heads of bars
+# 0 and 1 and another the bottom heads of bars 1 and 2, and bar 2's top head
+# reaches the foot F on Metal2 through one cut.
 
 def rarray_shapes():
     bodies, heads, conts, pads = [], [], [], []
@@ -257,57 +257,55 @@ def rarray_shapes():
             heads.append((x - 0.25, 5.0 if y > 0 else -5.43, x + 0.25, 5.43 if y > 0 else -5.0))
             conts.append((x - 0.08, y - 0.08, x + 0.08, y + 0.08))
             pads.append((x - 0.23, y - 0.15, x + 0.23, y + 0.15))
-    ring = [(-1.5, -6.6, 3.5, -6.44), (-1.5, 6.44, 3.5, 6.6), (-1.5, -6.6, -1.34, 6.6), (3.34, -6.6, 3.5, 6.6)]
-    metal1 = pads + ring + [(-0.23, 5.13, 1.23, 5.43), (0.77, -5.43, 2.23, -5.13), (1.77, 6.37, 2.23, 6.67)]
-    metal2 = [(-0.15, -8.0, 0.15, -5.08), (1.85, 5.08, 2.15, 6.72)]
+    metal1 = pads + [(-0.23, 5.13, 1.23, 5.43), (0.77, -5.43, 2.23, -5.13)]
+    metal2 = [(-0.15, -8.0, 0.15, -5.08), (1.85, 5.08, 2.15, 8.0)]
     shapes = {POLYRES: bodies, GATPOLY: heads, CONT: conts, METAL1: metal1, METAL2: metal2,
-              VIA1: [cut(0, -5.28), cut(2, 5.28), cut(2, 6.52)],
-              (8, 2): [(-1.5, -0.5, -1.34, 0.5)], (10, 2): [(-0.15, -8.0, 0.15, -7.7)]}
-    labels = [("VSS", (8, 25), -1.42, 0.0), ("P", (10, 25), 0.0, -7.85)]
+              VIA1: [cut(0, -5.28), cut(2, 5.28)],
+              (10, 2): [(-0.15, -8.0, 0.15, -7.7), (1.85, 7.7, 2.15, 8.0)]}
+    labels = [("P", (10, 25), 0.0, -7.85), ("F", (10, 25), 2.0, 7.85)]
     return shapes, labels
 
 
-def write_log(path, line):
-    path.write_text("centroid RX 3 units\n" + line + "\n")
+def write_map(path, bars):
+    path.write_text(f'set map "{bars}"\n\narray set bar_string {{X RX  Y RY}}\n')
     return str(path)
 
 
 def test_string_of_three_bars(tmp_path, stack):
     shapes, labels = rarray_shapes()
     block = block_of(tmp_path, shapes, labels)
-    log = write_log(tmp_path / "rarray.log", "string RX   P     {0 single 1} {1 pair 2}")
-    paths = wiring.rarray_paths(block, log, stack)
+    script = write_map(tmp_path / "rarray.tcl", "XXX")
+    paths = wiring.rarray_paths(block, script, stack, strings={"RX": ("P", "F")})
 
     port = 2.57 / 0.3 * METAL2_SHEET + VIA1_CUT
     strap = 1.0 / 0.3 * METAL1_SHEET
-    foot = 1.24 / 0.3 * METAL2_SHEET + 2 * VIA1_CUT
-    assert [path.name for path in paths] == ["RX wiring", "ring"]
-    assert paths[0].ohms == pytest.approx(port + 2 * strap + foot, rel=0.01)
-
-    # the ring's centre line, 0.16 um wide, from the label up and along the
-    # top to the foot, and the other way round
-    short = 6.52 + 1.42 + 2.0
-    long = 2 * (4.84 + 13.04) - short
-    ohms_per_um = METAL1_SHEET / 0.16
-    (a, b, ohms), = paths[1].resistors
-    assert (a, b) == ("VSS", "RX foot")
-    assert ohms == pytest.approx(ohms_per_um / (1 / short + 1 / long), rel=0.03)
+    foot = 2.57 / 0.3 * METAL2_SHEET + VIA1_CUT
+    (path,) = paths
+    assert (path.name, path.terminals) == ("RX wiring", ["P", "F"])
+    assert path.ohms == pytest.approx(port + 2 * strap + foot, rel=0.01)
 
 
-def test_string_that_skips_a_bar_of_the_log_fails(tmp_path, stack):
+def test_string_whose_map_differs_from_its_drawing_fails(tmp_path, stack):
     shapes, labels = rarray_shapes()
     block = block_of(tmp_path, shapes, labels)
-    log = write_log(tmp_path / "rarray.log", "string RX   P     {0 single 1} {2 single 1}")
     with pytest.raises(WiringError, match="another string"):
-        wiring.rarray_paths(block, log, stack)
+        wiring.rarray_paths(block, write_map(tmp_path / "one.tcl", "XYX"), stack, strings={"RX": ("P", "F")})
+    with pytest.raises(WiringError, match="columns"):
+        wiring.rarray_paths(block, write_map(tmp_path / "two.tcl", "XX"), stack, strings={"RX": ("P", "F")})
 
 
-def test_log_without_string_order_fails(tmp_path, stack):
+def test_string_without_its_foot_fails(tmp_path, stack):
     shapes, labels = rarray_shapes()
-    block = block_of(tmp_path, shapes, labels)
-    log = write_log(tmp_path / "rarray.log", "centroid RX 3 units")
-    with pytest.raises(WiringError, match="no string order"):
-        wiring.rarray_paths(block, log, stack)
+    block = block_of(tmp_path, shapes, labels[:1])
+    with pytest.raises(WiringError, match="no label F"):
+        wiring.rarray_paths(block, write_map(tmp_path / "map.tcl", "XXX"), stack, strings={"RX": ("P", "F")})
+
+
+def test_script_without_a_map_fails(tmp_path):
+    script = tmp_path / "rarray.tcl"
+    script.write_text("set units(R1) 5\n")
+    with pytest.raises(WiringError, match="no map"):
+        wiring.read_rarray_script(str(script))
 
 
 # ------------------------------------------------------------------------------
@@ -344,17 +342,14 @@ def test_mirror_script_values(tmp_path):
         wiring.read_mirror_script(str(script))
 
 
-def test_records_carry_each_path_with_its_place_and_feet_as_nodes():
-    paths = [wiring.Path("bgr_rarray", "R1 wiring", "series", 2.5, None, ["VPTAT", "R1 foot"]),
-             wiring.Path("bgr_rarray", "ring", "network", None,
-                         [("VSS", "R1 foot", 64.0), ("R1 foot", "R3 foot", 10.0)],
-                         ["VSS", "R1 foot", "R3 foot"])]
-    series, ring = wiring.records(paths)
-    assert (series["id"], series["insert"], series["ohms"]) == ("r1_wiring", {"port": "VPTAT"}, 2.5)
-    assert ring["resistors"] == [["VSS", "R1_FOOT", 64.0], ["R1_FOOT", "R3_FOOT", 10.0]]
-    assert ring["insert"]["ground"] == "VSS"
+def test_records_carry_each_path_with_its_place():
+    paths = [wiring.Path("bgr_rarray", "R1 wiring", 2.5, ["VPTAT", "R1_FOOT"]),
+             wiring.Path("bgr_mirror", "VDD to B sources", 1.5, ["VDD", "B source 2, B source 5"])]
+    rarray, mirror = wiring.records(paths)
+    assert (rarray["id"], rarray["insert"], rarray["ohms"]) == ("r1_wiring", {"port": "VPTAT"}, 2.5)
+    assert (mirror["id"], mirror["insert"]) == ("mirror_b", {"drain": "XB", "rail": "VDD"})
 
 
 def test_records_refuse_a_path_with_no_place():
     with pytest.raises(WiringError):
-        wiring.records([wiring.Path("bgr_rarray", "R9 wiring", "series", 1.0, None, ["VX", "R9 foot"])])
+        wiring.records([wiring.Path("bgr_rarray", "R9 wiring", 1.0, ["VX", "R9_FOOT"])])

@@ -88,26 +88,47 @@ def test_sources_fail_where_no_device_matches():
 
 
 # ------------------------------------------------------------------------------
-# Strings' feet on a network
+# Ground star
 # ------------------------------------------------------------------------------
-def test_feet_follow_each_string_and_its_parallel_pair():
-    resistors = [["VSS", "FA", 2.0], ["FA", "FR", 3.0]]
-    edited = check.insert_feet(ARRAY, "strings", {"FA": "VA", "FR": "VREF"}, "VSS",
-                               resistors, "wire_ring")
-    inside = body(edited, "strings")
-    assert inside[1] == "X1 net_1 FA VSS rppd l=10u w=0.5u"
-    assert inside[3] == "X3 FR n3h VSS rppd l=10u w=0.5u"
-    assert inside[4] == "X4 n3h FR VSS rppd l=10u w=0.5u"
-    assert inside[5] == "X5 VSS VSS VSS rppd l=10u w=0.5u"
-    assert "xwire_ring_0 VSS FA Rparasitic R=2" in inside
-    assert "xwire_ring_1 FA FR Rparasitic R=3" in inside
+CORE = """\
+.subckt bgr_core VDD VSS
+xstar VSS R1_FOOT Q1_EMITTER bgr_star
+.ends bgr_core
+.subckt bgr_star VSS R1_FOOT Q1_EMITTER
+* straps
+xstrapr1  R1_FOOT     VSS  Rparasitic R=0.5
+xstrapq1  Q1_EMITTER  VSS  Rparasitic R=2
+.ends bgr_star
+""".splitlines()
 
 
-def test_feet_fail_without_a_way_to_ground_or_with_an_unknown_node():
+def test_star_straps_with_their_figure_names_and_values():
+    assert check.star_straps(CORE) == [("xstrapr1", "star_r1", 0.5), ("xstrapq1", "star_q1", 2.0)]
+    edited = check.with_straps(CORE, {"xstrapq1": 1e-6})
+    assert body(edited, "bgr_star")[1:] == ["xstrapr1  R1_FOOT     VSS  Rparasitic R=0.5",
+                                            "xstrapq1 Q1_EMITTER VSS Rparasitic R=1e-06"]
+    assert body(edited, "bgr_core") == body(CORE, "bgr_core")
+
+
+def test_star_fails_without_straps_or_with_a_strap_of_no_value():
     with pytest.raises(WiringError):
-        check.insert_feet(ARRAY, "other", {"FA": "VB"}, "VSS", [["VSS", "FA", 1.0]], "w")
+        check.star_straps(CORE[:3])
+    empty = CORE[:3] + [".subckt bgr_star VSS", ".ends bgr_star"]
     with pytest.raises(WiringError):
-        check.insert_feet(ARRAY, "strings", {"FA": "VA"}, "VSS", [["VSS", "FB", 1.0]], "w")
+        check.star_straps(empty)
+    garbled = [line.replace("R=2", "R=two") for line in CORE]
+    with pytest.raises(WiringError):
+        check.star_straps(garbled)
+    plain = [line.replace("Rparasitic R=2", "R=2") for line in CORE]
+    with pytest.raises(WiringError):
+        check.star_straps(plain)
+
+
+def test_star_of_the_project_reads():
+    with open(check.CORE_FILE) as handle:
+        straps = check.star_straps(handle.read().splitlines())
+    assert {identity for _, identity, _ in straps} == {"star_r1", "star_q1", "star_r3",
+                                                       "star_r2a", "star_r2b"}
 
 
 # ------------------------------------------------------------------------------
@@ -142,11 +163,6 @@ def write(path, entries):
     with open(path, "w") as handle:
         handle.write(entries if isinstance(entries, str) else json.dumps(entries))
     return str(path)
-
-
-def test_path_files_of_the_project_read():
-    entries = check.read_paths(os.path.join(ROOT, "runs", "wiring_first_drawing.json"))
-    assert {entry["id"] for entry in entries} >= {"ring", "r1_wiring", "q1_emitters"}
 
 
 def test_path_files_missing_garbled_or_incomplete_fail(tmp_path):

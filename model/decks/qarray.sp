@@ -4,14 +4,21 @@
 * ==============================================================================
 
 @includes
+@core
 
 * ------------------------------------------------------------------------------
 * Bipolar array with forced currents
 * ------------------------------------------------------------------------------
 * Q2's emitters meet R1 at VPTAT in the core; here VPTAT is held at ground, so
 * VB is VBE of the Q2 group alone. The source on VREF reads the leak of the
-* 128 units there, whose emitters are open.
-xarray  va vb vptat vref 0 0  bgr_qarray
+* 128 units there, whose emitters are open. Q1's emitters reach ground
+* through the core's star, as in the core.
+xarray  va vb vptat vref q1_emitter 0                  bgr_qarray
+xstar   0 r1_foot r2a_foot r2b_foot r3_foot q1_emitter  bgr_star
+
+* Without a start at ground for Q1's emitters, the first point of the Q1
+* sweep at 85 C stalled in gmin stepping on the leak units' thermal nodes.
+.nodeset v(q1_emitter)=0
 iq1     0 va     dc 1u
 iq2     0 vb     dc 1u
 vptat   vptat 0  dc 0

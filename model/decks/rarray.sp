@@ -4,13 +4,16 @@
 * ==============================================================================
 
 @includes
+@core
 
 * ------------------------------------------------------------------------------
 * Resistor array with forced node voltages
 * ------------------------------------------------------------------------------
 * One source sets VA, VB and VREF together through ammeters, so each string
-* is read at the voltages that the core gives its nodes.
-xarray  va vb vptat vref 0  bgr_rarray
+* is read at the voltages that the core gives its nodes. The feet reach ground
+* through the core's star, so each string's figure holds its own strap.
+xarray  va vb vptat vref r1_foot r2a_foot r2b_foot r3_foot 0  bgr_rarray
+xstar   0 r1_foot r2a_foot r2b_foot r3_foot q1_emitter         bgr_star
 vnode   node  0     dc 0.6
 vr2a    node  va    dc 0
 vr2b    node  vb    dc 0
