@@ -7,7 +7,10 @@ resistor strings' inner nodes are not guessed: the drawn bgr_rarray is
 simulated from its extracted netlist, whose inner nodes take other names,
 and ngspice stops on a nodeset of a node that does not exist. The decoder's
 stacked nodes between off devices drift on leakage for tens
-of microseconds, so they are guessed from the transient as well.
+of microseconds, so they are guessed from the transient as well. So are the
+ground star's nodes, Q1's emitters and the strings' feet, some microvolts
+above ground: without them, the operating point of the runs with the buffer
+on at fast failed gmin and source stepping.
 
 Run: python3 benches/guesses.py > benches/guesses.inc
 """
@@ -33,6 +36,8 @@ NAMED = [
     "xdut.xtestdec.sel0_pull2", "xdut.xtestdec.sel0_pull3", "xdut.xtestdec.sel1_pull1",
     "xdut.xtestdec.sel1_pull2", "xdut.xtestdec.sel1_pull3",
     "xdut.xtestdec.sel1_low", "xdut.xtestdec.sel0_low",
+    "xdut.xcore.q1_emitter", "xdut.xcore.r1_foot", "xdut.xcore.r2a_foot",
+    "xdut.xcore.r2b_foot", "xdut.xcore.r3_foot",
 ]
 
 def param(node):

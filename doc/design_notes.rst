@@ -369,6 +369,55 @@ it on other samples, so a stop on a few samples says nothing about the
 rest. The benches therefore changed only their solver and their stop times,
 and section 14 compares their figures with run 1b192fa.
 
+1.19 Strings returned through the guard ring
+--------------------------------------------
+
+The first drawing of bgr_rarray landed the feet of all four strings on the
+block's guard ring, a loop of 0.16 um Metal1 241 um round, 93.6 to
+129.8 um along it from the VSS label, so their 13.2 uA crossed about 100 um
+of it, and R1 and R3 were linked by single vias and 0.2 um Metal2 links
+(125 and 300 Ohm).
+Extraction holds no resistance, so no sign-off run saw it. With those
+resistances added to the extracted netlists, Vref moved by -1.72 mV and its
+slope by -15.3 ppm/C at tt, and the box coefficient rose from 13.68 to 25.55
+ppm/C at tt and from 21.95 to 37.49 ppm/C at fast (section 15.3). The array
+was redrawn: each foot on a port of its own and a ground star one level up,
+the guard ring carrying no string current, R1 contiguous at the centre, and
+every link of every string on Metal1, so that a string changes layer only
+at its two exits, each on a via array. The same check then gives -17 uV and
++0.02 ppm/C.
+
+1.20 Q1 sweep stalled with its emitters on a strap
+---------------------------------------------------
+
+Once Q1's emitters reached ground through their star strap in the model's
+deck of bgr_qarray, the first point of the Q1 current sweep at 85 C stalled
+in true gmin stepping at tt, with the kit card's temperature limiter fed a
+NaN from a leak unit's thermal node, where the deck with the emitters on
+ground ran through. A nodeset of 0 V on Q1's emitters, KLU, or a gmin of
+1e-10 S each ran the point through, in copies of the deck at that
+temperature alone (2026-12-26). The deck keeps the nodeset, which changes
+no solution, and the model agreed within 3.4, 3.9 and 4.5 uV at tt, slow
+and fast (``signoff sim signoff/bgr.toml model prediction`` on the circuit of
+commit f635b6e).
+
+1.21 Operating point at fast with the ground star
+-------------------------------------------------
+
+With the ground star in the core, the loops bench at fast found no
+operating point for its runs with the buffer on: gmin stepping, true gmin
+stepping and source stepping all failed, and the transient operating point
+that ngspice falls back on had not ended after 20 minutes. The booster
+fault's boost bench at fast stopped the same way, at the fault check's time
+limit of 30 minutes (``signoff run signoff/bgr.toml --only faults`` on
+commit f635b6e). The new nodes, Q1's emitters and the strings' feet a few
+microvolts above ground, were the only ones that the operating point did
+not start from the transient's settled value. In a copy of that run's deck
+with the five nodes among the guesses, the three buffer-on runs found their
+operating point and ran through in under seven minutes, where the copy
+without them was still in the transient operating point. benches/guesses.py
+now names them.
+
 2. Start-up ramps
 =================
 
@@ -588,18 +637,51 @@ key, so every row of that configuration runs on the extracted core, and
 each block also has a configuration of its own (kind analog) with DRC, LVS,
 extraction and the tempco row.
 
-- bgr_qarray (134.7 x 172.9 um) is a 16 x 24 array of the kit's npn13G2
+- bgr_qarray (114.0 x 172.9 um) is a 16 x 24 array of the kit's npn13G2
   cell, read from sg13g2_pr.gds as a read-only cell. Q1's 16 units sit in
   four 2 x 2 quads, mirrored about both axes and ringed by Q2's 128; the 112
   leak units on VA form two rings around them, and the 128 on VREF four rows
-  above and four below. The outer units serve as the array's dummies.
-- bgr_rarray (107.8 x 14.2 um) is one row of 109 rppd bars of 0.5 x 10 um:
-  5 of R1, 39 each of R2A and R2B, 22 of R3 and 2 of R3's half units,
-  interdigitated, with a dummy at each end.
+  above and four below. The outer units serve as the array's dummies. Each
+  unit reaches Metal3 tracks along its row through arrays of Via1 and Via2
+  cuts, Metal4 straps over the columns of each net join the tracks, and
+  Metal5 bands across the array bring VA, VB, VPTAT and Q1_EMITTER to ports
+  on the left edge. Q1's emitters have a port of their own, Q1_EMITTER, on
+  metal that touches no tie, and VSS holds the substrate ties alone.
+- bgr_rarray (107.8 x 37.7 um) is one row of 109 rppd bars of 0.5 x 10 um,
+  placed from a literal map of the row: R1's five bars contiguous at the
+  centre, one bar of the parallel pair R3H on each side of it, R3's series
+  bars in two groups of 11 beyond them, and R2A and R2B in pairs over the
+  outer parts, the right half the left mirrored with A and B exchanged, with
+  a dummy at each end. A literal strap table joins the bars: adjacent heads
+  by Metal1 pad joins, the others by Metal1 tracks at up to three levels
+  above and below the heads, nested so that no link crosses another. Only
+  the exits change layer, each on a Metal1 landing with a Via1 array and a
+  Metal2 strap to a port at the block's edge. Each string's foot has a port
+  of its own (R1_FOOT, R2A_FOOT, R2B_FOOT, R3_FOOT), and the guard ring is
+  VSS alone.
 - bgr_mirror (22.8 x 36.7 um) holds the three mirror PMOS in one column in
   the order D A B O O B A D (D a dummy), so each branch is centred on the
   column, with the three cascodes, each in its own well with its bulk on its
   source, in a column beside them.
+
+The script of bgr_rarray prints each string's centroid weighted by
+resistance (a bar of R3H weighs a quarter of a series bar, because a
+gradient moves the pair's R/2 by half the mean change of its bars), and
+stops without a GDS where one lies more than 0.1 um from the centre, or
+where a strap of its table leaves its own string's bars or crosses another
+track. The printed centroids are 0, -0.050, +0.050 and 0 um for R1, R2A, R2B
+and R3; R2A and R2B cannot meet exactly, because each ends in a single bar.
+
+The feet of the four strings and Q1's emitters meet VSS at one star point,
+completed one level up in spice/bgr_core.spice (the subcircuit bgr_star)
+until the core's top level is drawn. Each reaches it on a strap of its own,
+simulated as the kit's metal resistance (Rparasitic, with its 3.53e-3/K)
+at the value that section 15 budgets, and the guard ring and the ties join
+the star at that point. Q1's emitter strap and R1's foot strap are equal, so
+the pair stays a Kelvin connection: the drop between Q1's emitters and R1's
+foot is their own current times their own strap. LVS of each block now sees
+the star's arms as ports of their own, so a missing or shorted joint
+between Q1's emitters and the ties, or a foot landed on the ring, fails it.
 
 layout/rule_margins.py measures two of the kit's rules on each GDS with
 KLayout's Python module and prints each as a margin (``make margins``, part
@@ -608,8 +690,9 @@ well to a substrate tie (LU.b, 20 um), and the space beside wide lines on
 Metal1 to Metal5 and TopMetal2. The kit's deck inside ``signoff run`` stays
 the gate.
 
-The figures of ``make margins`` on the GDS of ``make layout`` (2026-12-25),
-in um; a dash means that the block has no such shape:
+The figures of ``make margins`` on the GDS of ``make layout`` on commit
+f635b6e (2026-12-26), in um; a dash means that the block has no such
+shape:
 
 ==========================  ==========  ==========  ==========
 figure                      bgr_qarray  bgr_rarray  bgr_mirror
@@ -617,36 +700,40 @@ figure                      bgr_qarray  bgr_rarray  bgr_mirror
 N+ areas outside a well     384         0           0
 largest distance to a tie   2.10        -           -
 LU.b margin (20 um)         17.90       -           -
-Metal1 wide-line margin     0.205       -           0.880
-Metal2 wide-line margin     4.610       -           0.360
+Metal1 wide-line margin     0.205       0.030       0.880
+Metal2 wide-line margin     0.020       0.060       0.360
 Metal3 wide-line margin     0.160       -           -
-Metal4 wide-line margin     0.760       -           -
-Metal5, TopMetal2           -           -           -
+Metal4 wide-line margin     0.260       -           -
+Metal5 wide-line margin     0.200       -           -
+TopMetal2                   -           -           -
 ==========================  ==========  ==========  ==========
 
-The smallest margin, 0.16 um on Metal3 in bgr_qarray, is the space of
-0.40 um between wide Metal3 lines against the 0.24 um that the rule asks.
-Two differences from the kit's deck, read in the deck's source and noted in
-the script: the deck's space check beside wide lines uses a separation check
-with shielding that takes the wide part's own edges as shields, so two wide
-lines facing each other are not measured, and its LU.b check flags only an
-N+ area that lies wholly beyond 20 um of every tie, where the rule's text
-reads from the farthest point. The script measures both as the rule's text
-reads. Both are findings about the kit's deck, outside the project, and
-stand in the pending list.
+The smallest margin, 0.020 um on Metal2 in bgr_qarray, is the space of
+0.26 um between each unit's collector stub and the cell's wide emitter
+plate, against the 0.24 um that the rule asks. Two differences from the
+kit's deck, read in the deck's source and noted in the script: the deck's
+space check beside wide lines uses a separation check with shielding that
+takes the wide part's own edges as shields, so two wide lines facing each
+other are not measured, and its LU.b check flags only an N+ area that lies
+wholly beyond 20 um of every tie, where the rule's text reads from the
+farthest point. The script measures both as the rule's text reads. Both are
+findings about the kit's deck, outside the project, and stand in the
+pending list.
 
 Only the three blocks are drawn. The core's top level, the wiring between
 them and the other leaves (VA, VB, VPTAT and VREF between the arrays, the
-mirror and the amplifier, and GM from the mirror to the bias and start-up),
-is not, and bgr_core.spice dropped the estimated wire loads of those nets
-when the blocks' extracted netlists came in. Their wiring outside the
-blocks is therefore in neither the estimate nor the extraction; the old
-estimates were 5 to 30 fF a net. This stands in the pending list until the
-core's top level is drawn.
+mirror and the amplifier, G and GM from the amplifier to the mirror, the
+bias and the start-up, and the mirror's drains and cascode gates to the
+boosters), is not. spice/bgr_core.spice gives those nets estimated wire
+loads of 5 to 30 fF (cparasitic), the estimates of the first floorplan,
+beside the extracted capacitance inside the blocks, and the star's straps
+their budgeted resistance. This stands in the pending list until the core's
+top level is drawn.
 
-The planted layout fault tests/faults/qarray_emitter_to_va.patch moves one
-Q2 unit's emitter to VA in a copy of layout/bgr_qarray.tcl, and the LVS item
-of signoff/bgr_qarray.toml must fail on it.
+The planted layout fault tests/faults/qarray_emitter_to_va.patch takes the
+emitter vias of one Q2 unit (row 8, column 7) away and straps its emitter up
+to the VA band, in a copy of layout/bgr_qarray.tcl, and the LVS item of
+signoff/bgr_qarray.toml must fail on it.
 
 8. Runs outside CI
 ==================
@@ -901,7 +988,7 @@ of the project, with the row that must then fail.
 fault                             row or check            effect
 ================================  ======================  ========================================
 Q2 emitter strapped to VA         LVS of bgr_qarray       one unit in the wrong branch
-R1 drawn with four units          model_vref              model's Vref 0.6659 V at tt
+R1's foot one bar short           model_vref              model's Vref 0.7716 to 0.7768 V
 booster B senses XA               boost_gain_b            loop gain of booster B -54.4 dB at tt
 VBE and VREF codes swapped        logic_bench             96 failures
 ================================  ======================  ========================================
@@ -912,12 +999,16 @@ copies booster A's gate voltage and branch B sits at the same drain voltage
 anyway. Only the loop probe shows that branch B is no longer regulated, so
 that fault is aimed at the booster's loop gain (note 1.17). The R1 fault moves the model's
 prediction, not its agreement, because the model reads R1 from the drawn
-array. Each figure above is from ``signoff sim`` on a patched copy at tt on
-2026-12-25; the sign-off run's own fault check is in the README. In run
-bad896e the booster fault runs the boost bench, which reads each booster's
-gain at 100 Hz from one operating point, and the R1 fault the prediction
-bench, instead of the loops bench and the model bench with its tempco deck;
-they read -57.78 dB at slow and 0.6640 to 0.6692 V.
+array. The R1 fault of the redrawn array lands R1_FOOT's exit on bar +1,
+whose bottom head shares a pad join with bar 0, so three of R1's five units
+stay in the path. The booster and logic figures above are from ``signoff
+sim`` on a patched copy at tt on 2026-12-25, and the R1 fault's from the
+fault check of ``signoff run signoff/bgr.toml --only faults`` on commit
+f635b6e (tt, slow and fast); the sign-off run's own fault check is in the
+README. Since run bad896e the booster fault runs the boost bench, which
+reads each booster's gain at 100 Hz from one operating point, and the R1
+fault the prediction bench, instead of the loops bench and the model bench
+with its tempco deck.
 
 
 14. Run time of the sign-off
@@ -995,66 +1086,137 @@ starts after the other rows' runs and runs again for the booster fault.
 15. Wiring of the drawn blocks
 ==============================
 
-Extraction is capacitance only (section 7), so no run of the project holds
-the resistance of the drawn wiring. The table below estimates each path that
-carries DC current in the three drawn blocks. These are estimates, not
-simulations. Each resistance was worked out from the geometry that the
-drawing scripts lay down (layout/bgr_rarray.tcl, bgr_qarray.tcl and
-bgr_mirror.tcl), with the sheet and via resistances of the kit's typical
-interconnect table (sg13g2_typ.itf: Metal1 0.110 Ohm/sq, Metal2 to Metal4
-0.088 Ohm/sq, 9 Ohm a Via1 to Via3 cut). The poly contacts of the rppd bars
-are taken as part of the kit's rppd device. The currents are those of the
-model at tt (section 10): 2.11 uA in Q1, Q2 and R1, 3.01 uA in each R2 and
-5.12 uA in R3 at 27 C. Each path's voltage was turned into a change of Vref
-through the core's linearised branch equations at the same point. A
-raised foot of R1 moves Vref by -4.78 times the rise, a raised Q1 emitter
-by +5.35, a raised foot of R2A by +0.33, of R2B by -0.91, and of R3 by
-+1.00, and these five add up to 0.99 for a common ground shift. The slope
-column is the error's change from -40 to 125 C over 165 K, in ppm/C of
-0.600 V. It takes the model's currents at each end and an assumed 3.0e-3/K
-for metal and vias, which the kit's table does not give.
+Extraction is capacitance only (section 7), so no sign-off run holds the
+resistance of the drawn wiring. The table below gives every path that
+carries DC current in the three drawn blocks, with its resistance from the
+drawn GDS and its error on Vref from a simulation with that resistance
+added. The sum stays below the plan's budget of 0.2 mV and 1 ppm/C (the
+plan, section 7).
 
-The ring of bgr_rarray was worked out as a loop of 0.16 um Metal1, 241 um
-round, with the strings' feet on it and the VSS label at the middle of its
-left side. The feet lie 93.6 (R1), 108.3 (R3), 128.8 (R2B) and 129.8 um
-(R2A) along the ring from the label. The calculations ran in a scratch
-script that was not kept.
+15.1 Method
+-----------
 
-==============================  =========================================  =======  ========  ==========  ===========
-block and path                  wiring                                     R (Ohm)  current   Vref (uV)   slope (ppm/C)
-==============================  =========================================  =======  ========  ==========  ===========
-bgr_rarray, string feet         guard ring, Metal1 0.16 um, 241 um round   (loop)   13.2 uA   -1909       -7.7
-bgr_rarray, R1 wiring           Metal2 links 0.2 um, 74 um, 10 vias        125      2.11 uA   -1264       -13.9
-bgr_rarray, R3 wiring           Metal2 links 0.2 um, 86 um, 28 vias        300      5.12 uA   +1535       +7.2
-bgr_rarray, R2A wiring          Metal1 links 0.46 um, 84 um, 6 vias        85       3.01 uA   +84         +0.02
-bgr_rarray, R2B wiring          Metal1 links 0.46 um, 84 um, 6 vias        85       3.01 uA   -232        -0.07
-bgr_qarray, Q1 emitters to VSS  Metal3 row buses 0.5 um, Metal4 columns    3.2      2.11 uA   +36         +0.39
-bgr_qarray, VA to Q1            Metal3 row buses 0.5 um, Metal4 columns    3.1      2.11 uA   +35         +0.38
-bgr_qarray, VB to Q2            Metal3 row buses 0.5 um, Metal4 columns    1.1      2.11 uA   -11         -0.12
-bgr_qarray, Q2 emitters, VPTAT  Metal3 row buses 0.5 um, Metal4 columns    1.1      2.11 uA   -11         -0.12
-bgr_mirror, source rail to O    Metal1 rail 0.8 um, 35 um, to the VDD pin  (rail)   15.3 uA   -5          below 0.05
-bgr_mirror, source rail to B    Metal1 rail 0.8 um, 35 um, to the VDD pin  (rail)   15.3 uA   +6          below 0.05
-sum                                                                                           -1736       -13.9
-==============================  =========================================  =======  ========  ==========  ===========
+layout/wiring.py (``make wiring``) reads each block's GDS, takes the metal
+and via shapes that a path's terminals reach, and turns them into a
+resistor network with KLayout's R extractor, using the sheet and via
+resistances of the kit's typical interconnect table (sg13g2_typ.itf: Metal1
+0.110 Ohm/sq, Metal2 to Metal5 0.088 Ohm/sq, 9 Ohm a Via1 to Via4 cut). The
+network is reduced to the terminals, and a path's resistance is the mean
+drop from its port to its device terminals per ampere, each terminal taking
+an equal share. The terminals are the rppd heads' contacts (the poly
+contact belongs to the kit's rppd device), the npn13G2 cell's emitter plate
+and collector strip, the mirror PMOS sources' contacts and the ports' pins.
+A string's wiring is the sum over the metal pieces that join its bars in
+turn, traced through the drawing from its port to its foot, and the trace
+must pass every bar that the script's map gives the string, once. The
+extractor counts squares along each piece, which reads high at bends:
+triangulated at 0.01 um2, the strings of bgr_rarray read 1.557, 15.77,
+16.35 and 6.51 Ohm against the 1.706, 24.79, 23.79 and 7.474 Ohm of the
+table, so the table's figures for the resistor array are upper ones.
 
-In bgr_qarray each resistance is the mean drop of the units' paths over
-the net's current. The per-unit paths are a Metal2 stub and a Via2 to the
-row bus, the row bus to both column buses through one Via3 each, and the
-left column bus to the port. The column buses' share is an upper estimate,
-which leaves out the tap strips' Metal1 in parallel. In bgr_mirror the rail's
-drop at each unit's source changes that unit's current by gm/Id (about
-1.8/V) times the drop. Only the differences between branches move Vref,
-through the output ratio and, for branch B, through the amplifier's
-balance. The drains, gates and the leak units' nets carry no current that
-reaches Vref: the cascodes' output resistance isolates the drains, and the
-leak units draw at most about 11 nA. Wiring outside the blocks is not drawn
-(section 7) and is not in the table.
+The error of each path comes from runs/wiring_check.py, a command bench of
+runs/wiring.toml (``make wiring-check``, outside CI). It runs the tempco deck
+on copies of the extracted netlists of signoff's own extraction at tt and
+fast, with the kit's metal resistance (Rparasitic, 3.53e-3/K) added where
+each path's current flows: in series with the block's port for the strings
+and the arrays' buses, and between the VDD rail and the mirror PMOS of each
+branch. The baseline leaves out the block paths and the star's straps, each
+row adds one path alone, "star" adds the straps as the sign-off simulates
+them, and "every" adds everything. A row's error is its change of Vref at
+27 C, and its slope the change of Vref from -40 to 125 C over 165 K, in
+ppm/C of the baseline's Vref. Two measures keep the runs numerically sound.
+The copies give the extracted npn13G2 units back the schematic's selft=0
+(note 1.14), because with the first drawing's ring resistances added a leak
+unit's thermal node went to NaN at 27 C. A run that still stops on a time
+step too small is run once more at half the tempco deck's step: at fast in
+the check before the redraw, one row ran again at 50 ns and gave -12.29 uV
+for its 1.1 Ohm, as the other 1.1 Ohm row gave at 100 ns.
 
-The sum is -1.74 mV at 27 C and -13.9 ppm/C, against the plan's budget of
-0.2 mV and 1 ppm/C (the plan, section 7). Most of it comes from four
-entries: the strings' return through the guard ring, and the single vias
-and narrow links of R1 and R3, whose errors partly cancel. The redraw with a
-star ground, a Kelvin strap to R1's foot and via arrays in the strings is
-still to be done. The budget miss stands in signoff/pending as
-core-wiring-budget. No run has checked the table by adding these
-resistances to a copy of the extracted netlist.
+The currents are the model's at tt (section 10): 2.11 uA in Q1, Q2 and R1,
+3.01 uA in each R2 and 5.12 uA in R3 and in each mirror branch at 27 C.
+
+15.2 The wiring table
+---------------------
+
+The table gives the paths of the drawing of commit f635b6e, with the errors
+of ``make wiring-check`` on that commit (2026-12-26) at tt. The star's
+straps are not drawn yet: their resistances are the budget that the core's
+top level must draw within, and spice/bgr_core.spice simulates them in every
+run of the sign-off.
+
+=====================================  ================================================  ========  ========  =========  =============
+block and path                         wiring                                            R (Ohm)   current   Vref (uV)  slope (ppm/C)
+=====================================  ================================================  ========  ========  =========  =============
+bgr_rarray, R1 (VPTAT to R1_FOOT)      4 Metal1 pad joins; 70-cut exits to Metal2        1.706     2.11 uA   -17.19     -0.207
+bgr_rarray, R2A (VA to R2A_FOOT)       21 pad joins; 16 Metal1 links 2.5 um; crossing    24.79     3.01 uA   +24.59     +0.025
+                                       link 5.25 um; 104- and 212-cut exits
+bgr_rarray, R2B (VB to R2B_FOOT)       21 pad joins; 16 Metal1 links 2.5 um; crossing    23.79     3.01 uA   -64.86     -0.066
+                                       link 3.0 um; 212- and 104-cut exits
+bgr_rarray, R3 (VREF to R3_FOOT)       20 pad joins; Metal1 link 2.0 um, 17.6 um; R3H    7.474     5.12 uA   +38.23     +0.213
+                                       links 2.5 um; 260- and 221-cut exits
+bgr_qarray, VA to Q1 collectors        4 Via1, 20 Via2, 25 Via3 a unit; Metal4 straps    0.413     2.11 uA   +4.67      +0.057
+                                       2.8 um; Metal5 band 27.6 um
+bgr_qarray, Q1 emitters to Q1_EMITTER  cell's 8 Via1, 16 Via2, 15 Via3 a unit; Metal4    0.389     2.11 uA   +4.39      +0.053
+                                       straps 2.8 um; Metal5 band 27.6 um
+bgr_qarray, VB to Q2 collectors        as VA a unit; Metal4 straps 2.0 um in 8 columns;  0.266     2.11 uA   -2.67      -0.032
+                                       Metal5 band 13.4 um
+bgr_qarray, Q2 emitters to VPTAT       as Q1's emitters a unit; Metal4 straps 2.0 um;    0.292     2.11 uA   -2.95      -0.035
+                                       Metal5 band 13.4 um
+bgr_mirror, VDD to A sources           Metal1 source rail 0.8 um                         1.545     5.12 uA   -7.44      -0.019
+bgr_mirror, VDD to B sources           Metal1 source rail 0.8 um                         1.861     5.12 uA   +24.60     +0.061
+bgr_mirror, VDD to O sources           Metal1 source rail 0.8 um                         2.177     5.12 uA   -18.31     -0.045
+star, R1_FOOT strap                    top level, budget                                 0.5       2.11 uA   -5.05      -0.061
+star, Q1_EMITTER strap                 top level, budget, equal to R1's                  0.5       2.11 uA   +5.64      +0.068
+star, R3_FOOT strap                    top level, budget                                 0.5       5.12 uA   +2.56      +0.014
+star, R2A_FOOT strap                   top level, budget                                 2         3.01 uA   +1.99      +0.002
+star, R2B_FOOT strap                   top level, budget                                 2         3.01 uA   -5.46      -0.006
+sum of the rows                                                                                              -17.26     +0.021
+every path together                                                                                          -17.23     +0.021
+=====================================  ================================================  ========  ========  =========  =============
+
+At fast the rows sum to -18.88 uV and +0.026 ppm/C, and every path together
+gives -18.91 uV and +0.026 ppm/C. The box coefficient of the same runs moves
+from 13.669 to 13.641 ppm/C at tt and from 21.946 to 21.915 ppm/C at fast.
+The rows add up to the run with every path within 0.04 uV, so each path acts
+alone. Only differences between the strings move Vref much: R2B's wiring is
+the largest row, and R1's and R3's rows have opposite slopes. The mirror's
+rail gives each branch its source drop, and the three rows, each some
+microvolts, sum to -1.2 uV, because a drop common to the three branches
+does not move Vref. The straps as the sign-off simulates them ("star") move
+Vref by -0.30 uV and its slope by +0.018 ppm/C at tt, and the box
+coefficient from 13.669 to 13.655 ppm/C: that is the change that the
+redrawn core brings to the sign-off's own figures, beside the wire loads of
+section 7, which move no DC figure.
+
+15.3 The first drawing against the redraw
+-----------------------------------------
+
+In the first drawing the four strings returned through the guard ring, a
+loop of 0.16 um Metal1 241 um round, and R1 and R3 were linked by single
+vias and 0.2 um Metal2 (note 1.19). The table below gives the check of that
+drawing's hand table (the resistances of this section's earlier version, on
+commit 4e64479) and of its resistances from its GDS by layout/wiring.py (on
+commit f1d5d69), both with ``make wiring-check`` on 2026-12-26, beside the
+redraw.
+
+=================================  ==========  ============  ==========  ============  ========
+run                                tt (uV)     tt (ppm/C)    fast (uV)   fast (ppm/C)  tc at tt
+=================================  ==========  ============  ==========  ============  ========
+first drawing, hand table          -1717.7     -15.31        -1898.0     -16.97        25.55
+first drawing, from its GDS        -1779.7     -15.48        -1966.3     -17.15        25.68
+redraw, every path with the star   -17.23      +0.021        -18.91      +0.026        13.64
+=================================  ==========  ============  ==========  ============  ========
+
+The hand table had given -1.74 mV and -13.9 ppm/C by its linearised
+sensitivities and an assumed 3.0e-3/K; the check of the same resistances
+with the kit's 3.53e-3/K gave -1.72 mV and -15.3 ppm/C, and its rows summed
+to -1720.9 uV against -1717.7 uV together. The GDS of the first drawing
+gave the hand figures within 1 % for R1 (125.2 Ohm), R3 (299.6 Ohm) and the
+ring, but 114 Ohm for each R2 string, whose Metal1 tracks were 0.2 um wide
+and not 0.46 um, and 4.46, 3.04, 2.19 and 2.16 Ohm for Q1's collectors,
+Q1's emitters, Q2's collectors and Q2's emitters, against 3.1, 3.2, 1.1 and
+1.1 Ohm by hand, because the array's right-hand column buses reached its
+pins only through the row buses. The redraw takes the sum at tt from
+-1.72 mV to -0.017 mV, the largest row from -1.90 mV (the ring) to
+-0.065 mV (R2B's wiring), and the box coefficient's rise from 11.9 ppm/C to
+below 0.03 ppm/C.

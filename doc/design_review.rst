@@ -449,3 +449,80 @@ that covers it. The rows continue the review's numbering.
        its 100 ns step, and only the solver and the stop times changed.
      - The test-mode bench's 120 samples with the kept step, and every
        transient of the whole CI run (run 973b2a3).
+
+7. Review of the drawn wiring
+=============================
+
+The review of the built IP and of the plan beyond it read the drawn core's
+GDS and found that its wiring resistance, which extraction leaves out, sets
+millivolts and ppm/C at this output level. The four findings below are that
+review's on the wiring, each with the redraw that answers it and the run or
+check that covers it. The rows continue the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The four strings of bgr_rarray returned their 13.2 uA through the
+       block's 0.16 um Metal1 guard ring, up to about 100 um of it, which
+       an estimate put at -1.8 mV on Vref. No run held it, because
+       extraction is capacitance only.
+     - high
+     - Each string's foot leaves the block on a port of its own, and the
+       feet and Q1's emitters meet VSS at one star (bgr_star in
+       spice/bgr_core.spice) until the core's top level is drawn. The ring
+       and the ties carry no string current and join the star at that
+       point.
+     - ``make wiring-check`` outside CI: the first drawing's ring alone
+       moved Vref by -1.90 mV and the whole first drawing by -1.72 mV and
+       -15.3 ppm/C at tt; the redraw gives -0.017 mV and +0.021 ppm/C
+       (design notes, section 15). LVS of bgr_rarray fails a foot on the
+       ring, because it would join two ports.
+   * - 37
+     - LVS could not see the ground star. Q1's emitter bus was also the
+       metal of the array's substrate ties, and two grounds that both tap
+       the substrate are one net to LVS, so a weak or missing joint
+       between Q1's emitters and R1's foot passed it. Each 10 uV on Q1's
+       emitters moves Vref by about 53 uV (the star's rows in section 15 of
+       the design notes).
+     - medium
+     - Q1's emitters reach a port of their own, Q1_EMITTER, on metal that
+       touches no tie, and VSS holds the ties alone. Their strap and R1's
+       foot strap are equal and meet at the star, a Kelvin pair whose
+       drop is only their own current.
+     - LVS of bgr_qarray, which sees Q1_EMITTER and VSS as two ports, so a
+       short between them or a unit left off the bus fails it; the star
+       rows of the wiring table (+5.64 and -5.05 uV at tt).
+   * - 38
+     - Series wiring in the strings: single vias and 0.2 um links added
+       about 125 Ohm to R1 (0.47 %) and 290 Ohm to R3, and R3's centroid,
+       counted in units rather than resistance, sat about 3.3 um off
+       centre.
+     - medium
+     - R1 is drawn contiguous at the centre, every link of every string is
+       on Metal1, and only the exits change layer, on via arrays of 70 to
+       260 cuts. The placement search gave way to a literal map, and the
+       script checks each string's centroid weighted by resistance (a bar
+       of the parallel pair weighs a quarter).
+     - layout/wiring.py on the GDS: R1 1.706 Ohm (0.0065 %), R2A 24.79,
+       R2B 23.79 (0.012 %) and R3 7.474 Ohm (0.0063 %), each below 0.02 %
+       of its string; the centroids printed by the script (0, -0.05,
+       +0.05 and 0 um).
+   * - 39
+     - The nets between the drawn blocks and the others had lost their
+       estimated wire loads when the extracted blocks came in, although
+       that wiring is not drawn, and the drawn blocks' parasitics already
+       took about 5 degrees of pm_error.
+     - medium
+     - The first floorplan's estimates are back on VA, VB, VPTAT, VREF, GM,
+       G, the mirror's drains and cascode gates, VBN and VBP until the
+       core's top level is drawn.
+     - pm_error and the boosters' margins on the extracted core in the
+       sign-off run (README); the wiring itself stands in the pending list
+       as core-top-level.

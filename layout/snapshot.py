@@ -26,6 +26,9 @@ def main(arguments):
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
                               "klayout", "tech", "sg13g2.lyp")
     view.load_layer_props(properties)
+    # The kit's npn13G2 cell carries text on every unit, which would cover
+    # the array, so no text is drawn.
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)

@@ -26,7 +26,10 @@ for supply rejection at 100 kHz.
 
 The bipolar array, the resistor array and the mirror are drawn in Magic
 (layout/), and every row of signoff/bgr.toml runs on their extracted
-netlists, with the other leaves as transistors.
+netlists, with the other leaves as transistors. The feet of the four
+resistor strings and Q1's emitters leave their arrays on ports of their own
+and meet VSS at one star point, whose straps spice/bgr_core.spice simulates
+at their budgeted resistance until the core's top level is drawn.
 
 The signal path is shown below.
 
@@ -232,6 +235,8 @@ run, are in doc/design_notes.rst, section 8.
 | `make mismatch-groups` | the Vref spread at tt, 27 and 125 C with the mismatch of one group of devices at a time |
 | `make ramps` | the start-up bench on 1 us supply ramps at tt, slow and fast |
 | `make noise` | the output noise of Vref at tt, an estimate from .noise on the extracted core (runs/noise.toml) |
+| `make wiring` | the resistance of every current-carrying path of the drawn blocks, from their GDS (layout/wiring.py) |
+| `make wiring-check` | the tempco bench at tt and fast with each path's resistance added to the extracted netlists, one path at a time and all together (runs/wiring.toml) |
 | `make model-records RUN=folder` | the model's Vref spread and white noise against the group runs, a sign-off run's samples and the noise run |
 | `make plots RUN=folder` | the datasheet's plots in doc/plots/ from a sign-off run folder and the noise run |
 | `make logic`, `make flow` | the Icarus bench of the test-control logic, and its run through the stock OpenROAD flow |
@@ -244,7 +249,7 @@ The sources are arranged as in the following table.
 |---|---|
 | xschem/ | leaf schematics, one block a file |
 | spice/ | bgr_core.spice and bgr_top.spice, the levels above the leaves |
-| layout/ | Magic scripts of the drawn blocks, the rule-margin script and the helpers that finish and picture a GDS |
+| layout/ | Magic scripts of the drawn blocks, the rule-margin script, the wiring-resistance script and the helpers that finish and picture a GDS |
 | runs/ | configurations and scripts of the runs outside CI |
 | benches/ | ngspice decks and `measure.py`, which computes their figures, and the Icarus testbench of the test-control logic with its script |
 | model/ | the Python model of Vref, its bench and block decks, and its records of spread and noise |
@@ -259,10 +264,9 @@ The sources are arranged as in the following table.
 Every row of the specification is met in the sign-off run, and the items
 that stand in `signoff/pending`, which CI prints, are the project's own:
 the EN input at half the supply, a bench that compares the transistor
-decoder with its RTL, the core's top-level wiring, the estimated wiring
-error of the drawn blocks against its budget, one crossing of the loops
-bench outside CI, and two findings about the kit's DRC deck, outside the
-project.
+decoder with its RTL, the core's top-level wiring, one crossing of the
+loops bench outside CI, and two findings about the kit's DRC deck, outside
+the project.
 
 With EN held at half the supply (a tester that leaves it floating), the IP
 draws 241 uA at tt (`make startup-extras`, 2026-12-25), against the 40 uA of
@@ -271,17 +275,20 @@ was not kept (doc/design_notes.rst, note 1.16), so the EN input is still to
 be redrawn. No bench compares the transistor decoder with
 rtl/bgr_testctl.sv; the logic bench's table was typed from the decoder's
 netlist. Only the three blocks of the core are drawn, not the wiring of the
-core's top level between them. At one crossing outside CI (fs, 3.63 V, 125
+core's top level between them, whose nets carry estimated wire loads and
+whose ground star carries budgeted strap resistances. At one crossing outside CI (fs, 3.63 V, 125
 C) the loops bench finds no operating point for its runs with the buffer on;
 it stands in the pending list with the figures of the runs that converged.
 
 Extraction is capacitance only, so the drawn blocks' wiring resistance is in
-no run. doc/design_notes.rst, section 15, estimates each current-carrying
-path from the drawing scripts and the kit's interconnect table. Its sum
-moves Vref by about -1.74 mV and -13.9 ppm/C at tt, against the plan's
-budget of 0.2 mV and 1 ppm/C. Most of it comes from the strings' return
-through the resistor array's guard ring and from the single vias of R1 and
-R3. That redraw is pending (core-wiring-budget).
+no sign-off run. doc/design_notes.rst, section 15, gives every
+current-carrying path of the drawn blocks with its resistance from the GDS
+(`make wiring`) and its error from tempco runs with that resistance added to
+the extracted netlists (`make wiring-check`, outside CI). After the redraw
+of the two arrays the paths and the star's straps together move Vref by
+-17.2 uV and its slope by +0.021 ppm/C at tt (-18.9 uV and +0.026 ppm/C at
+fast), within the plan's budget of 0.2 mV and 1 ppm/C; the first drawing
+gave -1.72 mV and -15.3 ppm/C.
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. Run 973b2a3 gives 4.1 to 5.8 mV on the extracted core; the
