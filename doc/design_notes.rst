@@ -1139,10 +1139,11 @@ The currents are the model's at tt (section 10): 2.11 uA in Q1, Q2 and R1,
 ---------------------
 
 The table gives the paths of the drawing of commit f635b6e, with the errors
-of ``make wiring-check`` on that commit (2026-12-26) at tt. The star's
-straps are not drawn yet: their resistances are the budget that the core's
-top level must draw within, and spice/bgr_core.spice simulates them in every
-run of the sign-off.
+of ``make wiring-check`` at tt on commit bd70f65 (2026-12-26), whose drawing
+is the same; a run on the working tree of f635b6e gave the same figures to
+every printed digit. The star's straps are not drawn yet: their resistances
+are the budget that the core's top level must draw within, and
+spice/bgr_core.spice simulates them in every run of the sign-off.
 
 =====================================  ================================================  ========  ========  =========  =============
 block and path                         wiring                                            R (Ohm)   current   Vref (uV)  slope (ppm/C)
