@@ -538,7 +538,9 @@ times the units would halve it.
 
 The whole mismatch run of the window row (40 samples at tt, slow and fast
 and -40, 27 and 125 C) is in section 9. The plan aims at a spread of at most
-6 mV (one sigma) at every corner and temperature.
+6 mV (one sigma) at every corner and temperature; at 125 C the group run of
+every device (6.64 mV) and the sign-off run of section 9 (6.28 to 6.32 mV)
+stand above it, and the item is pending.
 
 4. The step in Vref at 125 C
 ============================
@@ -842,40 +844,46 @@ runs/startup_extras.toml``.
 ===================
 
 The figures below come from the clean-clone run of ``.ci/run`` on commit
-ee2f6ef (2026-12-25), which gave the same figures as the earlier runs of
-b9df2b5 and 46f7d0d, and in which ``signoff run signoff/bgr.toml`` simulated
-the bipolar array, the resistor array and the mirror from their extracted
-layouts and the other leaves from their schematics. The README gives every
-row with its room.
+d10e24c (2026-12-26), the first with the redrawn arrays, the ground star
+and the restored wire loads, in which ``signoff run signoff/bgr.toml``
+simulated the bipolar array, the resistor array and the mirror from their
+extracted layouts and the other leaves from their schematics. The README
+gives every row with its room.
 
 Vref over mismatch (40 samples at each corner and temperature):
 
 ======  =======  ==================  ==============
 corner  temp     Vref range (V)      sigma of Vref
 ======  =======  ==================  ==============
-tt      -40 C    0.5926 - 0.6106     4.13 mV
-tt      27 C     0.5930 - 0.6138     4.72 mV
-tt      125 C    0.5907 - 0.6165     5.73 mV
-slow    -40 C    0.5949 - 0.6131     4.15 mV
-slow    27 C     0.5961 - 0.6170     4.73 mV
-slow    125 C    0.5950 - 0.6208     5.75 mV
-fast    -40 C    0.5912 - 0.6091     4.12 mV
-fast    27 C     0.5912 - 0.6118     4.70 mV
-fast    125 C    0.5880 - 0.6138     5.72 mV
+tt      -40 C    0.5945 - 0.6120     4.71 mV
+tt      27 C     0.5935 - 0.6138     5.30 mV
+tt      125 C    0.5900 - 0.6158     6.30 mV
+slow    -40 C    0.5970 - 0.6145     4.73 mV
+slow    27 C     0.5967 - 0.6170     5.32 mV
+slow    125 C    0.5943 - 0.6201     6.32 mV
+fast    -40 C    0.5930 - 0.6105     4.69 mV
+fast    27 C     0.5915 - 0.6118     5.28 mV
+fast    125 C    0.5874 - 0.6132     6.28 mV
 ======  =======  ==================  ==============
 
-Every run holds the window, the nearest 9.2 mV from its upper edge (slow,
-125 C) and 18.0 mV from its lower edge (fast, 125 C), and the spread stays
-below the plan's 6 mV at every corner and temperature of this run (the
-crossings of section 8.1 reach 6.37 mV). The nominal Vref is
-0.6006, 0.6026 and 0.5966 V at tt, slow and fast.
+Every run holds the window, the nearest 9.9 mV from its upper edge (slow,
+125 C) and 17.4 mV from its lower edge (fast, 125 C). The spread is 4.7 to
+6.3 mV, against 4.1 to 5.8 mV in the runs of the first drawing (run ee2f6ef
+and its repeats). The redrawn arrays' extracted netlists list their devices
+in another order, so the same seeds draw other values for each device, and
+40 samples estimate a sigma to about 11 %. The group runs of section 3 (20
+samples) gave 5.67 mV at 27 C and 6.64 mV at 125 C with every device, so the
+spread at 125 C is above the plan's aim of 6 mV in this run and in those,
+and the item stands in the pending list. The nominal Vref is 0.6006, 0.6026
+and 0.5966 V at tt, slow and fast.
 
-The box coefficient from -40 to 125 C is 13.68, 13.55 and 21.96 ppm/C at tt,
+The box coefficient from -40 to 125 C is 13.66, 13.55 and 21.93 ppm/C at tt,
 slow and fast; the supply rejection is 90.5, 88.4 and 79.5 dB at 1 kHz and
-39.1, 39.7 and 35.5 dB at 100 kHz. The loop margins on the extracted core
-are in the design review, section 4: the error loop has 64.2 degrees at
-slow, against 69.3 degrees on the schematic, so the drawn blocks' parasitics
-take about 5 degrees of it.
+38.9, 39.5 and 35.4 dB at 100 kHz. The error loop has 64.6, 63.0 and 66.9
+degrees at tt, slow and fast on the extracted core with the wire loads of
+section 7, against 65.5, 64.2 and 67.7 degrees without them in run ee2f6ef
+and 69.8, 69.3 and 71.0 degrees on the schematic; the boosters have 84.6 to
+85.8 degrees and the buffer 66.2 to 79.6 degrees.
 
 
 10. The model of Vref
@@ -1076,11 +1084,13 @@ digits; model_agreement moved from 4.3 to 4.5 uV.
 The clean-clone runs took 1021 s (bad896e), 1092 s (70794bf) and 1097 s
 (ef330d4), with the drawn blocks' configurations beside bgr.toml at normal
 priority, and 977 s (973b2a3) with them at the lowest priority, which
-leaves bgr.toml every core it can use. The README gives each configuration
-and each bench of run 973b2a3. Its longest single runs are the loops bench
-at fast (405 s), in which every operating point and ac analysis needs gmin
-stepping at 125 C, and the boost bench at fast (174 s), which signoff
-starts after the other rows' runs and runs again for the booster fault.
+leaves bgr.toml every core it can use. The clean-clone run of the redrawn
+core, d10e24c, took 1025 s, and the README gives each configuration and
+each bench of it. Its longest single runs are the loops bench at fast
+(512 s, 405 s in run 973b2a3), in which every operating point and ac
+analysis needs gmin stepping at 125 C, and the boost bench at fast (146 s),
+which signoff starts after the other rows' runs and runs again for the
+booster fault.
 
 
 15. Wiring of the drawn blocks

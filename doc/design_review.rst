@@ -253,29 +253,31 @@ been measured. The rows keep the review's numbering.
 ===============
 
 The phase margins are given in the following table, from the clean-clone
-CI run of commit b9df2b5 on 2026-12-25, which the run of ee2f6ef repeated
-to every printed digit (``signoff run signoff/bgr.toml``,
+CI run of commit d10e24c on 2026-12-26 (``signoff run signoff/bgr.toml``,
 loops bench on nominal devices), with the bipolar array, the resistor array
-and the mirror simulated from their extracted layouts. Each margin is read
-at the loop's unity-gain frequency, given beside it. The buffer's figure is
-the lowest of its three codes. The row limit is 55 degrees.
+and the mirror simulated from their extracted layouts and the undrawn nets
+between the blocks loaded with their estimated wire loads. Each margin is
+read at the loop's unity-gain frequency, given beside it. The buffer's
+figure is the lowest of its three codes. The row limit is 55 degrees.
 
 ==============  ============  ============  ============
 loop            tt            slow          fast
 ==============  ============  ============  ============
-error           65.5 (0.62)   64.2 (0.71)   67.7 (0.50)
-boost A         85.4 (10.4)   86.0 (10.3)   84.8 (10.0)
-boost B         85.4 (10.3)   86.0 (10.3)   84.7 (10.0)
-boost out       85.4 (10.4)   86.0 (10.3)   84.7 (10.0)
-buffer          73.7 (0.94)   79.5 (0.99)   66.2 (0.86)
+error           64.6 (0.62)   63.0 (0.71)   66.9 (0.50)
+boost A         85.3 (9.72)   85.8 (9.64)   84.6 (9.39)
+boost B         85.3 (9.70)   85.8 (9.62)   84.6 (9.39)
+boost out       85.3 (9.72)   85.8 (9.64)   84.6 (9.39)
+buffer          73.7 (0.94)   79.6 (0.99)   66.2 (0.86)
 ==============  ============  ============  ============
 
 Margins are in degrees, unity-gain frequencies in MHz. The error loop has
-the least room, 9.2 degrees at slow. On the schematic with the same sizes it
-had 69.8, 69.3 and 71.0 degrees (design notes, section 3), so the drawn
-blocks' parasitics take 3 to 5 degrees. No balancing capacitor on VA is
-needed. The crossings outside CI give 63.8 to 75.3 degrees for the error
-loop on the schematic (design notes, section 8.1).
+the least room, 8.0 degrees at slow. On the schematic with the same sizes
+it had 69.8, 69.3 and 71.0 degrees (design notes, section 3), and without
+the wire loads on the extracted core 65.5, 64.2 and 67.7 degrees (run
+ee2f6ef), so the drawn blocks' parasitics take 3 to 5 degrees and the
+undrawn wiring's estimated loads about 1 degree more. No balancing
+capacitor on VA is needed. The crossings outside CI give 63.8 to 75.3
+degrees for the error loop on the schematic (design notes, section 8.1).
 
 5. Review of the model, the logic and the planted faults
 ========================================================
@@ -524,5 +526,6 @@ check that covers it. The rows continue the review's numbering.
        G, the mirror's drains and cascode gates, VBN and VBP until the
        core's top level is drawn.
      - pm_error and the boosters' margins on the extracted core in the
-       sign-off run (README); the wiring itself stands in the pending list
-       as core-top-level.
+       sign-off run d10e24c: the loads took 0.8 to 1.2 degrees of the error
+       loop, which keeps 63.0 degrees at slow (section 4). The wiring itself
+       stands in the pending list as core-top-level.

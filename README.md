@@ -54,15 +54,14 @@ The signal path is shown below.
 ## 2. Results
 
 All figures in the table below come from one run of `.ci/run` on a clean
-clone of commit 973b2a3 on 2026-12-26 (run 973b2a3). It ran `signoff run` on
-each configuration: signoff/bgr.toml (corners tt, slow and fast) ended
-SIGNOFF PASS, and bgr_qarray.toml, bgr_rarray.toml and bgr_mirror.toml each
-ended SIGNOFF PASS. The run took 977 s of wall time on eight cores, and
-section 2.1 gives where the time went. Every row's worst figure is that of
-the earlier run ee2f6ef to the printed digits, except model_agreement
-(4.5 uV against 4.3 uV), because the tempco deck now stops at 25 us. The
-datasheet, doc/datasheet.rst, gives the figures of run ee2f6ef with their
-curves.
+clone of commit d10e24c on 2026-12-26 (run d10e24c), with an empty HOME. It
+ran `signoff run` on each configuration: signoff/bgr.toml (corners tt,
+slow and fast) ended SIGNOFF PASS, and bgr_qarray.toml, bgr_rarray.toml and
+bgr_mirror.toml each ended SIGNOFF PASS. The run took 1025 s of wall time on
+eight cores, and section 2.1 gives where the time went. It is the first
+sign-off of the redrawn resistor and bipolar arrays, the ground star's
+budgeted straps and the restored wire loads; the datasheet,
+doc/datasheet.rst, gives its figures with their curves.
 
 In signoff/bgr.toml the bipolar array, the resistor array and the mirror
 are simulated from the netlists that signoff extracts from their drawn
@@ -75,27 +74,27 @@ with its place and its room to the limit.
 |---|---|---|---|---|---|
 | vref_typ | 0.570 to 0.630 V | 0.6006 V | tt | 29.4 mV | met |
 | vref_corners | 0.570 to 0.630 V | 0.5966 V (0.6026 V at slow) | fast | 26.6 mV | met |
-| vref_window | 0.570 to 0.630 V | 0.6208 V (lowest 0.5880 V at fast, 125 C, sample 19) | slow, 125 C, sample 1 | 9.2 mV | met, 360 of 360 runs |
-| tempco | at most 50 ppm/C | 21.96 ppm/C (13.68 at tt, 13.55 at slow) | fast | 28.0 ppm/C | met |
-| tempco_stretch | at most 30 ppm/C | 21.96 ppm/C | fast | 8.0 ppm/C | met (stretch) |
-| startup | at most 20 us | 10.99 us | fast | 9.0 us | met |
-| startup_mismatch | at most 20 us | 10.88 us | slow, sample 23 | 9.1 us | met |
+| vref_window | 0.570 to 0.630 V | 0.6201 V (lowest 0.5874 V at fast, 125 C, sample 19) | slow, 125 C, sample 1 | 9.9 mV | met, 360 of 360 runs |
+| tempco | at most 50 ppm/C | 21.93 ppm/C (13.66 at tt, 13.55 at slow) | fast | 28.1 ppm/C | met |
+| tempco_stretch | at most 30 ppm/C | 21.93 ppm/C | fast | 8.1 ppm/C | met (stretch) |
+| startup | at most 20 us | 11.00 us | fast | 9.0 us | met |
+| startup_mismatch | at most 20 us | 10.84 us | slow, sample 40 | 9.2 us | met |
 | vref_peak | at most 1.2 V | 0.6095 V | fast | 0.59 V | met |
-| pm_error | at least 55 deg | 64.2 deg (65.5 at tt, 67.7 at fast) | slow | 9.2 deg | met |
-| pm_boost_a | at least 55 deg | 84.8 deg | fast | 29.8 deg | met |
-| pm_boost_b | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
-| pm_boost_out | at least 55 deg | 84.7 deg | fast | 29.7 deg | met |
+| pm_error | at least 55 deg | 63.0 deg (64.6 at tt, 66.9 at fast) | slow | 8.0 deg | met |
+| pm_boost_a | at least 55 deg | 84.6 deg | fast | 29.6 deg | met |
+| pm_boost_b | at least 55 deg | 84.6 deg | fast | 29.6 deg | met |
+| pm_boost_out | at least 55 deg | 84.6 deg | fast | 29.6 deg | met |
 | pm_buffer | at least 55 deg | 66.2 deg | fast | 11.2 deg | met |
 | boost_gain_a | at least 40 dB | 47.97 dB (50.90 at tt) | slow | 7.97 dB | met |
 | boost_gain_b | at least 40 dB | 47.99 dB (50.92 at tt) | slow | 7.99 dB | met |
 | boost_gain_out | at least 40 dB | 47.98 dB (50.91 at tt) | slow | 7.98 dB | met |
 | psrr_1k | at least 50 dB | 79.5 dB (90.5 at tt) | fast | 29.5 dB | met |
-| psrr_100k | at least 30 dB | 35.5 dB (39.1 at tt) | fast | 5.5 dB | met (stretch) |
+| psrr_100k | at least 30 dB | 35.4 dB (38.9 at tt) | fast | 5.4 dB | met (stretch) |
 | idd | at most 40 uA | 33.00 uA | tt | 7.0 uA | met |
 | pad_vbe | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_ptat | at most 10 mV | 2.14 mV | fast, sample 33 | 7.9 mV | met |
 | pad_vref | at most 10 mV | 2.12 mV | fast, sample 33 | 7.9 mV | met |
-| model_agreement | at most 2 mV | 0.0045 mV (0.0032 at tt, 0.0034 at slow) | fast, 125 C | 2.0 mV | met, model against the extracted core |
+| model_agreement | at most 2 mV | 0.0045 mV (0.0034 at tt, 0.0039 at slow) | fast, 125 C | 2.0 mV | met, model against the extracted core |
 | model_vref | 0.570 to 0.630 V | 0.6038 V (lowest 0.5987 V at fast) | slow | 26.2 mV | met, model |
 | logic_bench | 0 failures | 0 | Icarus | | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | | met |
@@ -108,26 +107,45 @@ rows in signoff/bgr.toml: the highest Vref during start-up, which the ADC
 input sees, against the ADC's 1.2 V supply, the model's own Vref at 27 C
 from its block decks alone (the prediction bench), and each booster's loop
 gain at 100 Hz from one operating point (the boost bench, which gives the
-loops bench's figures to the printed digits). The spread of Vref over mismatch is
-4.1 to 5.8 mV (one sigma) at every corner and temperature of the window row.
-The tempco row of each drawn block's own configuration, with that block
-extracted and the rest as schematics, gave 13.66 to 13.68, 13.55 to 13.56
-and 21.94 to 21.96 ppm/C at tt, slow and fast.
+loops bench's figures to the printed digits). The tempco row of each drawn
+block's own configuration, with that block extracted and the rest as
+schematics, gave 13.65 to 13.66, 13.55 to 13.56 and 21.92 to 21.93 ppm/C at
+tt, slow and fast.
+
+Against run 973b2a3, the last sign-off of the first drawing, the error
+loop's margin fell by 1.2 degrees at slow (64.2 to 63.0 deg) and the
+boosters' by 0.1 to 0.2 degrees, with the wire loads back on the undrawn
+nets, and psrr_100k fell from 35.5 to 35.4 dB at fast. The box coefficient
+moved by -0.02 ppm/C at tt and at fast, near the -0.014 and -0.018 ppm/C
+that the wiring check gives for the star's straps alone
+(doc/design_notes.rst, section 15). The spread of Vref over
+mismatch is 4.7 to 6.3 mV (one sigma) at every corner and temperature of
+the window row, against 4.1 to 5.8 mV in run 973b2a3: the redrawn arrays'
+extracted netlists list their devices in another order, so the same seeds
+draw other values, and 40 samples estimate a sigma to about 11 %. The group
+runs of `make mismatch-groups` had given 6.64 mV at 125 C with every device
+(doc/design_notes.rst, section 3), so the spread at 125 C stands above the
+plan's aim of 6 mV (pending, vref-spread-aim), while the window row holds
+with 9.9 mV of room.
 
 The four planted faults were each caught in the same run: the Q2 emitter
-strapped to VA fails LVS of bgr_qarray, R1 drawn one unit short moves the
-model's Vref out of its window (model_vref, 0.6640 to 0.6692 V), booster B
-sensing XA fails boost_gain_b (-57.78 dB at slow), and the swapped VBE and
-VREF codes fail logic_bench (96 failures). The
-output noise is an estimate from .noise at tt, outside CI: 509.5 nV/sqrt(Hz)
-at 1 kHz and 84.05 uV rms from 10 Hz to 100 kHz (`make noise` on commit
-ee2f6ef, design notes, section 11). The runs outside CI (crossings, process
+strapped to VA fails LVS of bgr_qarray, R1's foot drawn one bar short
+(three of its five units left in the path) moves the model's Vref out of
+its window (model_vref, 0.7716 to 0.7768 V), booster B sensing XA fails
+boost_gain_b (-57.78 dB at slow), and the swapped VBE and VREF codes fail
+logic_bench (96 failures). The output noise is an estimate from .noise at
+tt, outside CI: 509.5 nV/sqrt(Hz) at 1 kHz and 84.04 uV rms from 10 Hz to
+100 kHz (`make noise` on a clean clone of commit d10e24c, design notes,
+section 11). The drawn wiring's resistance is in no sign-off run; with every
+path and the star's straps added to the extracted netlists Vref moves by
+-17.2 uV and its slope by +0.021 ppm/C at tt (`make wiring-check` on commit
+bd70f65, design notes, section 15). The runs outside CI (crossings, process
 and mismatch together, start-up extras, mismatch by group, model records)
 are in doc/design_notes.rst, sections 8, 10 and 11.
 
 ### 2.1 Run time
 
-The table below gives the wall time of each part of run 973b2a3 on eight
+The table below gives the wall time of each part of run d10e24c on eight
 cores, from the lines that `make signoff` prints and the check times of
 each configuration's report.json. The three drawn blocks' configurations
 run beside signoff/bgr.toml at the lowest priority, so they take only the
@@ -136,41 +154,39 @@ build and unit tests before it.
 
 | part | wall time |
 |---|---|
-| whole `.ci/run` | 977 s |
-| build, unit tests and margins | 30 s |
-| signoff/bgr.toml | 947 s |
-| its spec check (every row) | 724 s |
-| its fault check (three faults) | 222 s |
-| signoff/bgr_qarray.toml, beside it (DRC 114 s, spec 721 s, LVS fault 7 s) | 728 s |
-| signoff/bgr_mirror.toml, beside it (DRC 581 s, spec 639 s) | 640 s |
-| signoff/bgr_rarray.toml, beside it (DRC 621 s, spec 657 s) | 657 s |
+| whole `.ci/run` | 1025 s |
+| build, unit tests and margins | 32 s |
+| signoff/bgr.toml | 993 s |
+| its spec check (every row) | 783 s |
+| its fault check (three faults) | 209 s |
+| signoff/bgr_qarray.toml, beside it (DRC 86 s, spec 767 s, LVS fault 8 s) | 776 s |
+| signoff/bgr_mirror.toml, beside it (DRC 674 s, spec 700 s) | 701 s |
+| signoff/bgr_rarray.toml, beside it (DRC 112 s, spec 701 s) | 702 s |
 
-The blocks' checks take a few seconds to two minutes each on idle cores (run
-bad896e, which ran them at normal priority, gave 94 to 177 s for each
-configuration); here they wait for bgr.toml's cores. The wall time of each
-run of bgr.toml's spec check in run 973b2a3, read from the times of its run
-folders, is given below. The spec check ends with the boost bench at fast
-(174 s), which signoff starts after the other rows' runs, and the loops
-bench at fast (405 s), in which every operating point and ac analysis
-needs gmin stepping at 125 C.
+The blocks' checks take a few seconds to two minutes each on idle cores;
+here they wait for bgr.toml's cores. The wall time of each run of
+bgr.toml's spec check in run d10e24c, read from the times of its run
+folders, is given below. The spec check ends with the loops bench at fast
+(512 s), in which every operating point and ac analysis needs gmin stepping
+at 125 C.
 
 | bench | runs | mean | longest | sum |
 |---|---|---|---|---|
-| testmode | 120 | 15.3 s | 19 s | 1841 s |
-| op | 363 | 4.1 s | 7 s | 1485 s |
-| loops | 3 | 173 s | 405 s | 518 s |
-| startup | 43 | 8.8 s | 10 s | 377 s |
-| model | 3 | 80 s | 94 s | 241 s |
-| boost | 3 | 68 s | 174 s | 204 s |
-| prediction | 3 | 44 s | 57 s | 131 s |
-| tempco | 3 | 36 s | 37 s | 109 s |
-| psrr | 3 | 24 s | 48 s | 72 s |
-| flow, logic | 2 | | 52 s | 52 s |
+| testmode | 120 | 17.1 s | 23 s | 2051 s |
+| op | 363 | 4.3 s | 7 s | 1548 s |
+| loops | 3 | 211 s | 512 s | 634 s |
+| startup | 43 | 10.4 s | 12 s | 446 s |
+| model | 3 | 87 s | 111 s | 262 s |
+| boost | 3 | 59 s | 146 s | 177 s |
+| prediction | 3 | 50 s | 75 s | 149 s |
+| tempco | 3 | 40 s | 43 s | 121 s |
+| psrr | 3 | 24 s | 47 s | 72 s |
+| flow, logic | 2 | | 55 s | 55 s |
 
-The clean-clone runs of the earlier commits of this sign-off took 1021 s
-(bad896e), 1092 s (70794bf, the same benches) and 1097 s (ef330d4, the op
-bench to 20 us and one operating point for each pin state in the loops
-bench), each with the blocks' configurations at normal priority.
+The run is 48 s longer than run 973b2a3 (977 s), mostly in the loops bench
+at fast (512 s against 405 s). The earlier clean-clone runs of this
+sign-off took 1021 s (bad896e), 1092 s (70794bf), 1097 s (ef330d4), 977 s
+(973b2a3) and 969 s (4bffe49).
 
 ## 3. Pins
 
@@ -264,9 +280,9 @@ The sources are arranged as in the following table.
 Every row of the specification is met in the sign-off run, and the items
 that stand in `signoff/pending`, which CI prints, are the project's own:
 the EN input at half the supply, a bench that compares the transistor
-decoder with its RTL, the core's top-level wiring, one crossing of the
-loops bench outside CI, and two findings about the kit's DRC deck, outside
-the project.
+decoder with its RTL, the core's top-level wiring, the spread of Vref over
+mismatch at 125 C against the plan's aim, one crossing of the loops bench
+outside CI, and two findings about the kit's DRC deck, outside the project.
 
 With EN held at half the supply (a tester that leaves it floating), the IP
 draws 241 uA at tt (`make startup-extras`, 2026-12-25), against the 40 uA of
@@ -284,14 +300,18 @@ Extraction is capacitance only, so the drawn blocks' wiring resistance is in
 no sign-off run. doc/design_notes.rst, section 15, gives every
 current-carrying path of the drawn blocks with its resistance from the GDS
 (`make wiring`) and its error from tempco runs with that resistance added to
-the extracted netlists (`make wiring-check`, outside CI). After the redraw
-of the two arrays the paths and the star's straps together move Vref by
--17.2 uV and its slope by +0.021 ppm/C at tt (-18.9 uV and +0.026 ppm/C at
-fast), within the plan's budget of 0.2 mV and 1 ppm/C; the first drawing
-gave -1.72 mV and -15.3 ppm/C.
+the extracted netlists (`make wiring-check` on commit bd70f65, outside CI).
+After the redraw of the two arrays the paths and the star's straps together
+move Vref by -17.2 uV and its slope by +0.021 ppm/C at tt (-18.9 uV and
++0.026 ppm/C at fast), within the plan's budget of 0.2 mV and 1 ppm/C. The
+first drawing gave -1.72 mV and -15.3 ppm/C (on commit 4e64479, with its
+hand table).
 
 The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
-and temperature. Run 973b2a3 gives 4.1 to 5.8 mV on the extracted core; the
-area mismatch of the bipolar units is its largest part, about a third of the
-variance at 27 C and nearly half at 125 C in the group runs of `make
-mismatch-groups` (doc/design_notes.rst, section 3).
+and temperature. Run d10e24c gives 4.7 to 6.3 mV on the extracted core, above
+the aim at 125 C (6.28 to 6.32 mV), where the group runs of `make
+mismatch-groups` gave 6.64 mV with every device; the area mismatch of the
+bipolar units is its largest part, about a third of the variance at 27 C
+and nearly half at 125 C (doc/design_notes.rst, section 3). The window row
+holds with 9.9 mV of room, and the miss stands in the pending list
+(vref-spread-aim).
