@@ -72,7 +72,11 @@ def read_paths(path):
         if entry["id"] in seen:
             raise WiringError(f"{path}: path id {entry['id']} appears twice")
         seen.add(entry["id"])
-        if float(entry.get("ohms", 0)) <= 0:
+        try:
+            ohms = float(entry.get("ohms", 0))
+        except (TypeError, ValueError):
+            raise WiringError(f"{path}: {entry['id']} has ohms {entry['ohms']!r}, not a number")
+        if ohms <= 0:
             raise WiringError(f"{path}: {entry['id']} has no positive ohms")
     return entries
 

@@ -183,6 +183,8 @@ def test_path_files_missing_garbled_or_incomplete_fail(tmp_path):
         check.read_paths(write(tmp_path / "twice.json", [good, good]))
     with pytest.raises(WiringError):
         check.read_paths(write(tmp_path / "zero.json", [dict(good, ohms=0)]))
+    with pytest.raises(WiringError):
+        check.read_paths(write(tmp_path / "word.json", [dict(good, ohms="ten")]))
 
 
 def test_apply_path_refuses_an_unknown_place():
