@@ -682,8 +682,10 @@ at the value that section 15 budgets, and the guard ring and the ties join
 the star at that point. Q1's emitter strap and R1's foot strap are equal, so
 the pair stays a Kelvin connection: the drop between Q1's emitters and R1's
 foot is their own current times their own strap. LVS of each block now sees
-the star's arms as ports of their own, so a missing or shorted joint
-between Q1's emitters and the ties, or a foot landed on the ring, fails it.
+the star's arms as ports of their own, so a Q1 unit left off its emitter
+bus, a short between that bus and the ties, or a foot landed on the ring
+fails it. The joints at the star itself lie one level up, where no LVS
+reaches until the core's top level is drawn.
 
 layout/rule_margins.py measures two of the kit's rules on each GDS with
 KLayout's Python module and prints each as a margin (``make margins``, part

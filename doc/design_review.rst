@@ -500,7 +500,9 @@ check that covers it. The rows continue the review's numbering.
        drop is only their own current.
      - LVS of bgr_qarray, which sees Q1_EMITTER and VSS as two ports, so a
        short between them or a unit left off the bus fails it; the star
-       rows of the wiring table (+5.64 and -5.05 uV at tt).
+       rows of the wiring table (+5.64 and -5.05 uV at tt). The joint at
+       the star itself is one level up, where no LVS reaches until the
+       core's top level is drawn (pending, core-top-level).
    * - 38
      - Series wiring in the strings: single vias and 0.2 um links added
        about 125 Ohm to R1 (0.47 %) and 290 Ohm to R3, and R3's centroid,
