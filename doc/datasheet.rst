@@ -56,7 +56,7 @@ The signal path is shown below.
    EN, SEL1, SEL0 ─► bgr_testdec ─► switch and buffer enables
 
 The main features are given in the following table. The figures come from
-the sign-off run ee2f6ef on the extracted core (section 3).
+the sign-off run d10e24c on the extracted core (section 3).
 
 ======================  ===================================================
 feature                 value
@@ -65,9 +65,9 @@ output                  0.600 V nominal, 0.6006 V at tt
 supply                  2.97 to 3.63 V
 temperature             -40 to 125 C
 supply current          33.00 uA at tt, test buffer off
-tempco (box method)     13.68 ppm/C at tt, 21.96 ppm/C at fast
-supply rejection        79.5 dB at 1 kHz and 35.5 dB at 100 kHz, at fast
-start-up                10.99 us at most from a 10 us supply ramp
+tempco (box method)     13.66 ppm/C at tt, 21.93 ppm/C at fast
+supply rejection        79.5 dB at 1 kHz and 35.4 dB at 100 kHz, at fast
+start-up                11.00 us at most from a 10 us supply ramp
 test access             VBE, VPTAT and Vref at PAD into 50 pF
 devices                 sg13_hv MOS, npn13G2, rppd, MIM
 drawn blocks            bgr_qarray, bgr_rarray, bgr_mirror (Magic)
@@ -111,15 +111,16 @@ EN    SEL1 SEL0   PAD carries
 --------------
 
 Every figure in this section comes from the clean-clone run of ``.ci/run``
-on commit ee2f6ef (2026-12-25), named run ee2f6ef in this document. The
-clean-clone run of commit 973b2a3 (2026-12-26), whose benches solve with
-KLU and stop sooner, gave every row's worst figure of the table below to
-the printed digits, except model_agreement (0.0045 mV at fast). In
-signoff/bgr.toml the bipolar array, the resistor array and the mirror are
-simulated from the netlists extracted from their layouts (devices and
-wiring capacitance), and the seven other leaf cells from their schematics.
-This netlist is called the extracted core. The wiring of the core's top
-level between the blocks is in neither (section 10).
+on commit d10e24c (2026-12-26), named run d10e24c in this document, on the
+redrawn bipolar and resistor arrays (section 8). The comparisons with
+earlier runs name their own run. In signoff/bgr.toml the bipolar array, the
+resistor array and the mirror are simulated from the netlists extracted
+from their layouts (devices and wiring capacitance), and the seven other
+leaf cells from their schematics. This netlist is called the extracted
+core. The core's top level between the blocks is not drawn.
+spice/bgr_core.spice gives its nets estimated wire loads of 5 to 30 fF and
+the ground star's straps their budgeted resistance, and these are in every
+run (section 8).
 
 The corners of the run are given in the following table. A row with a
 temperature list runs at -40, 27 and 125 C at each corner's process and
@@ -152,63 +153,108 @@ temperature and sample of the worst figure.
 ===========================================  ================  ==================  ===========  =========================  ==================
 parameter (row)                              limit             typical             worst        where                      source
 ===========================================  ================  ==================  ===========  =========================  ==================
-Vref at tt (vref_typ)                        0.570 to 0.630 V  0.6006 V            0.6006 V     tt, 27 C                   ee2f6ef, extracted
-Vref, nominal devices (vref_corners)         0.570 to 0.630 V  0.6006 V            0.5966 V     fast, 125 C                ee2f6ef, extracted
+Vref at tt (vref_typ)                        0.570 to 0.630 V  0.6006 V            0.6006 V     tt, 27 C                   d10e24c, extracted
+Vref, nominal devices (vref_corners)         0.570 to 0.630 V  0.6006 V            0.5966 V     fast, 125 C                d10e24c, extracted
                                                                                                 (0.6026 V at slow)
-Vref over mismatch (vref_window)             0.570 to 0.630 V  0.5930 to 0.6138 V  0.6208 V     slow, 125 C, sample 1      ee2f6ef, extracted
-                                                               (27 C)                           (lowest 0.5880 V at fast,
+Vref over mismatch (vref_window)             0.570 to 0.630 V  0.5935 to 0.6138 V  0.6201 V     slow, 125 C, sample 1      d10e24c, extracted
+                                                               (27 C)                           (lowest 0.5874 V at fast,
                                                                                                 125 C, sample 19)
-tempco, box method (tempco)                  at most 50 ppm/C  13.68 ppm/C         21.96 ppm/C  fast (ff, 3.63 V)          ee2f6ef, extracted
-tempco, stretch (tempco_stretch)             at most 30 ppm/C  13.68 ppm/C         21.96 ppm/C  fast (ff, 3.63 V)          ee2f6ef, extracted
-settling to 1 % (startup)                    at most 20 us     10.91 us            10.99 us     fast, 125 C                ee2f6ef, extracted
-settling, 40 samples (startup_mismatch)      at most 20 us     slow only           10.88 us     slow, -40 C, sample 23     ee2f6ef, extracted
-                                                                                                (least 10.80 us)
-peak Vref at start-up (vref_peak)            at most 1.2 V     0.6011 V            0.6095 V     fast, 125 C                ee2f6ef, extracted
-error loop margin (pm_error)                 at least 55 deg   65.5 deg            64.2 deg     slow, -40 C                ee2f6ef, extracted
-booster A margin (pm_boost_a)                at least 55 deg   85.4 deg            84.8 deg     fast, 125 C                ee2f6ef, extracted
-booster B margin (pm_boost_b)                at least 55 deg   85.4 deg            84.7 deg     fast, 125 C                ee2f6ef, extracted
-output booster margin (pm_boost_out)         at least 55 deg   85.4 deg            84.7 deg     fast, 125 C                ee2f6ef, extracted
-buffer margin, 50 pF (pm_buffer)             at least 55 deg   73.7 deg            66.2 deg     fast, 125 C, worst code    ee2f6ef, extracted
-PSRR at 1 kHz (psrr_1k)                      at least 50 dB    90.5 dB             79.5 dB      fast, 125 C                ee2f6ef, extracted
-PSRR at 100 kHz (psrr_100k)                  at least 30 dB    39.1 dB             35.5 dB      fast, 125 C                ee2f6ef, extracted
-supply current, buffer off (idd)             at most 40 uA     33.00 uA            33.00 uA     tt only, 27 C              ee2f6ef, extracted
-PAD against VA, 50 pF (pad_vbe)              at most 10 mV     1.94 mV             2.14 mV      fast, 125 C, sample 33     ee2f6ef, extracted
-PAD against VPTAT, 50 pF (pad_ptat)          at most 10 mV     1.97 mV             2.14 mV      fast, 125 C, sample 33     ee2f6ef, extracted
-PAD against VREF, 50 pF (pad_vref)           at most 10 mV     1.94 mV             2.12 mV      fast, 125 C, sample 33     ee2f6ef, extracted
-model against transistors (model_agreement)  at most 2 mV      0.0031 mV           0.0043 mV    fast, 125 C                ee2f6ef, model
-model's own Vref at 27 C (model_vref)        0.570 to 0.630 V  0.6006 V            0.6038 V     slow                       ee2f6ef, model
-                                                                                                (0.6038 V at slow)
-booster A loop gain (boost_gain_a)           at least 40 dB    50.90 dB            47.97 dB     slow, 100 Hz               ee2f6ef, extracted
-booster B loop gain (boost_gain_b)           at least 40 dB    50.92 dB            47.99 dB     slow, 100 Hz               ee2f6ef, extracted
-output booster loop gain (boost_gain_out)    at least 40 dB    50.91 dB            47.98 dB     slow, 100 Hz               ee2f6ef, extracted
-bench failures (logic_bench)                 0                 0                   0            Icarus, zero delay         ee2f6ef, RTL
-unknown outputs after reset (logic_reset)    0                 0                   0            Icarus, zero delay         ee2f6ef, RTL
-routing violations (logic_route)             0                 0                   0            stock flow                 ee2f6ef, gate level
-slack at slow (logic_slack_slow)             at least 0 ns     3.334 ns            3.334 ns     slow Liberty, 5 % derate   ee2f6ef, gate level
-slack at fast (logic_slack_fast)             at least 0 ns     3.723 ns            3.723 ns     fast Liberty, 5 % derate   ee2f6ef, gate level
+tempco, box method (tempco)                  at most 50 ppm/C  13.66 ppm/C         21.93 ppm/C  fast (ff, 3.63 V)          d10e24c, extracted
+tempco, stretch (tempco_stretch)             at most 30 ppm/C  13.66 ppm/C         21.93 ppm/C  fast (ff, 3.63 V)          d10e24c, extracted
+settling to 1 % (startup)                    at most 20 us     10.87 us            11.00 us     fast, 125 C                d10e24c, extracted
+settling, 40 samples (startup_mismatch)      at most 20 us     slow only           10.84 us     slow, -40 C, sample 40     d10e24c, extracted
+                                                                                                (least 10.78 us)
+peak Vref at start-up (vref_peak)            at most 1.2 V     0.6029 V            0.6095 V     fast, 125 C                d10e24c, extracted
+error loop margin (pm_error)                 at least 55 deg   64.6 deg            63.0 deg     slow, -40 C                d10e24c, extracted
+booster A margin (pm_boost_a)                at least 55 deg   85.3 deg            84.6 deg     fast, 125 C                d10e24c, extracted
+booster B margin (pm_boost_b)                at least 55 deg   85.3 deg            84.6 deg     fast, 125 C                d10e24c, extracted
+output booster margin (pm_boost_out)         at least 55 deg   85.3 deg            84.6 deg     fast, 125 C                d10e24c, extracted
+buffer margin, 50 pF (pm_buffer)             at least 55 deg   73.7 deg            66.2 deg     fast, 125 C, worst code    d10e24c, extracted
+PSRR at 1 kHz (psrr_1k)                      at least 50 dB    90.5 dB             79.5 dB      fast, 125 C                d10e24c, extracted
+PSRR at 100 kHz (psrr_100k)                  at least 30 dB    38.9 dB             35.4 dB      fast, 125 C                d10e24c, extracted
+supply current, buffer off (idd)             at most 40 uA     33.00 uA            33.00 uA     tt only, 27 C              d10e24c, extracted
+PAD against VA, 50 pF (pad_vbe)              at most 10 mV     1.94 mV             2.14 mV      fast, 125 C, sample 33     d10e24c, extracted
+PAD against VPTAT, 50 pF (pad_ptat)          at most 10 mV     1.97 mV             2.14 mV      fast, 125 C, sample 33     d10e24c, extracted
+PAD against VREF, 50 pF (pad_vref)           at most 10 mV     1.94 mV             2.12 mV      fast, 125 C, sample 33     d10e24c, extracted
+model against transistors (model_agreement)  at most 2 mV      0.0034 mV           0.0045 mV    fast, 125 C                d10e24c, model
+model's own Vref at 27 C (model_vref)        0.570 to 0.630 V  0.6006 V            0.6038 V     slow                       d10e24c, model
+                                                                                                (lowest 0.5987 V at fast)
+booster A loop gain (boost_gain_a)           at least 40 dB    50.90 dB            47.97 dB     slow, 100 Hz               d10e24c, extracted
+booster B loop gain (boost_gain_b)           at least 40 dB    50.92 dB            47.99 dB     slow, 100 Hz               d10e24c, extracted
+output booster loop gain (boost_gain_out)    at least 40 dB    50.91 dB            47.98 dB     slow, 100 Hz               d10e24c, extracted
+bench failures (logic_bench)                 0                 0                   0            Icarus, zero delay         d10e24c, RTL
+unknown outputs after reset (logic_reset)    0                 0                   0            Icarus, zero delay         d10e24c, RTL
+routing violations (logic_route)             0                 0                   0            stock flow                 d10e24c, gate level
+slack at slow (logic_slack_slow)             at least 0 ns     3.334 ns            3.334 ns     slow Liberty, 5 % derate   d10e24c, gate level
+slack at fast (logic_slack_fast)             at least 0 ns     3.723 ns            3.723 ns     fast Liberty, 5 % derate   d10e24c, gate level
 ===========================================  ================  ==================  ===========  =========================  ==================
 
 The specification's binding rows are on transistors and the stretch rows
 (tempco_stretch, psrr_100k) gate nothing. vref_peak, model_vref and the
 three booster gain rows are the project's own: the peak against the ADC's
 1.2 V supply, the model's Vref against the window, and each booster's loop
-gain at 100 Hz, on which the regulated cascodes rest. In run ee2f6ef every
-row was met, the four planted faults were caught, and each of the four
-configurations ended SIGNOFF PASS. The error loop crosses unity gain at
+gain at 100 Hz, on which the regulated cascodes rest. In run d10e24c every
+row was met (27 of 27 binding rows, and both stretch rows), and each of the
+four configurations ended SIGNOFF PASS. The error loop crosses unity gain at
 0.62, 0.71 and 0.50 MHz at tt, slow and fast, and the boosting loops near 10
 MHz.
+
+The four planted faults were caught in the same run. Booster B sensing XA
+failed boost_gain_b (-57.78 dB at slow). With R1's foot landed one bar
+short, the model's Vref rose to 0.7716 to 0.7768 V and failed model_vref.
+The swapped VBE and VREF codes failed logic_bench (96 failures), and a Q2
+emitter strapped to VA failed LVS of bgr_qarray.
 
 signoff's own table of the run marks every row "on the schematic", because
 seven of the ten leaves are simulated from their schematics. The netlist of
 each run (for example spec/op/tt/cells.spice) holds bgr_qarray, bgr_rarray
 and bgr_mirror as extracted from their layouts, with nets named by their
-coordinates and 899 wiring capacitors in bgr_rarray alone (read in run
-ee2f6ef).
+coordinates and 747 wiring capacitors in bgr_rarray alone.
+
+The previous sign-off run, ee2f6ef (2026-12-25), simulated the first
+drawing of the two arrays, without the ground star's straps and without
+the wire loads of the undrawn nets. The figures of section 3.2 that moved
+by more than their printed digits since that run are given below, with the
+span of the sigmas of section 3.3. Every range and sigma of the mismatch
+table in section 3.3 moved as well, while the other figures of section 3.2
+and the tempco ranges of section 3.3 repeat to their printed digits.
+Section 3.4 gives the moves of the blocks alone.
+
+=======================================  ==================  ==================
+figure                                   run ee2f6ef         run d10e24c
+=======================================  ==================  ==================
+Vref over mismatch, highest              0.6208 V            0.6201 V
+Vref over mismatch, lowest               0.5880 V            0.5874 V
+Vref over mismatch at tt, 27 C           0.5930 to 0.6138 V  0.5935 to 0.6138 V
+sigma of Vref over mismatch              4.12 to 5.75 mV     4.69 to 6.32 mV
+tempco at tt, fast                       13.68, 21.96 ppm/C  13.66, 21.93 ppm/C
+settling at tt, slow, fast               10.91, 10.86,       10.87, 10.80,
+                                         10.99 us            11.00 us
+settling over mismatch, worst and least  10.88, 10.80 us     10.84, 10.78 us
+peak Vref at tt, slow                    0.6011, 0.6026 V    0.6029, 0.6028 V
+error loop margin at tt, slow            65.5, 64.2 deg      64.6, 63.0 deg
+boosting loop margins at tt              85.4 deg            85.3 deg
+boosting loop margins, worst             84.7 to 84.8 deg    84.6 deg
+PSRR at 100 kHz at tt, fast              39.1, 35.5 dB       38.9, 35.4 dB
+model against transistors at tt, fast    0.0031, 0.0043 mV   0.0034, 0.0045 mV
+=======================================  ==================  ==================
+
+The largest move is in the spread over mismatch, whose sigma grew by 10 to
+14 % at every corner and temperature and now exceeds the plan's 6 mV at
+125 C (section 10.1). With 40 samples a sigma is known to about 11 %. The
+tempco, start-up and margin figures moved by less than 2 % each. The
+clean-clone run of commit 973b2a3 (2026-12-26), on the first drawing with
+the present benches, gave every worst figure of run ee2f6ef to the printed
+digits except model_agreement (0.0045 mV at fast). The move of that worst
+figure therefore comes from the benches, and the moves of the other worst
+figures come with the redraw, whose parts (the arrays, the star's straps
+and the wire loads) no run separates. The tt figures of run 973b2a3 are not
+recorded, so the moves of the typical column are not split in this way.
 
 3.3 Vref over temperature and mismatch
 --------------------------------------
 
-The tempco sweeps of run ee2f6ef (extracted core, nominal devices, one
+The tempco sweeps of run d10e24c (extracted core, nominal devices, one
 supply ramp at each temperature) give the range of Vref from -40 to 125 C
 in the following table.
 
@@ -220,40 +266,46 @@ slow    0.6026 to 0.6040
 fast    0.5966 to 0.5988
 ======  ===================
 
-The spread over mismatch in the window row of run ee2f6ef (extracted core,
+The spread over mismatch in the window row of run d10e24c (extracted core,
 40 samples at each point) is given in the following table.
 
 ======  =======  ===================  ==============
 corner  temp     Vref range (V)       sigma of Vref
 ======  =======  ===================  ==============
-tt      -40 C    0.5926 to 0.6106     4.13 mV
-tt      27 C     0.5930 to 0.6138     4.72 mV
-tt      125 C    0.5907 to 0.6165     5.73 mV
-slow    -40 C    0.5949 to 0.6131     4.15 mV
-slow    27 C     0.5961 to 0.6170     4.73 mV
-slow    125 C    0.5950 to 0.6208     5.75 mV
-fast    -40 C    0.5912 to 0.6091     4.12 mV
-fast    27 C     0.5912 to 0.6118     4.70 mV
-fast    125 C    0.5880 to 0.6138     5.72 mV
+tt      -40 C    0.5945 to 0.6120     4.71 mV
+tt      27 C     0.5935 to 0.6138     5.30 mV
+tt      125 C    0.5900 to 0.6158     6.30 mV
+slow    -40 C    0.5970 to 0.6145     4.73 mV
+slow    27 C     0.5967 to 0.6170     5.32 mV
+slow    125 C    0.5943 to 0.6201     6.32 mV
+fast    -40 C    0.5930 to 0.6105     4.69 mV
+fast    27 C     0.5915 to 0.6118     5.28 mV
+fast    125 C    0.5874 to 0.6132     6.28 mV
 ======  =======  ===================  ==============
 
-All 360 runs hold the window, the nearest 9.2 mV from its upper edge and
-18.0 mV from its lower edge.
+All 360 runs hold the window, the nearest 9.9 mV from its upper edge and
+17.4 mV from its lower edge. The highest and the lowest run are the same
+samples as in run ee2f6ef (sample 1 at slow and sample 19 at fast, both at
+125 C). At 125 C the sigma exceeds the plan's 6 mV at every corner
+(section 10.1).
 
 3.4 Drawn blocks alone
 ----------------------
 
 Each drawn block has a configuration of its own, with that block extracted
 and the other leaves as schematics, which holds the tempco row. The
-figures of run ee2f6ef are given in the following table, in ppm/C.
+figures of run d10e24c are given in the following table, in ppm/C.
 
 ==========  =======  =======  =======  =======
 block       tt       slow     fast     limit
 ==========  =======  =======  =======  =======
-bgr_qarray  13.68    13.55    21.96    50
-bgr_rarray  13.66    13.56    21.94    50
-bgr_mirror  13.66    13.55    21.94    50
+bgr_qarray  13.66    13.55    21.93    50
+bgr_rarray  13.65    13.56    21.92    50
+bgr_mirror  13.65    13.56    21.92    50
 ==========  =======  =======  =======  =======
+
+Against run ee2f6ef each figure at tt and fast fell by 0.01 to 0.03 ppm/C,
+and bgr_mirror's at slow rose from 13.55 to 13.56 ppm/C.
 
 4. Typical performance curves
 =============================
@@ -264,13 +316,13 @@ Each curve below is drawn from the data of the run named in its caption.
    :width: 90 %
 
    Vref against temperature on nominal devices at tt, slow and fast, from
-   the tempco sweeps of run ee2f6ef on the extracted core.
+   the tempco sweeps of run d10e24c on the extracted core.
 
 .. figure:: plots/psrr.png
    :width: 90 %
 
    Supply rejection of Vref against frequency at tt, slow and fast, from the
-   psrr bench of run ee2f6ef on the extracted core. It falls to about 9 dB
+   psrr bench of run d10e24c on the extracted core. It falls to about 9 dB
    near 1 MHz, the error loop's crossover, where no row of the
    specification applies.
 
@@ -278,12 +330,12 @@ Each curve below is drawn from the data of the run named in its caption.
    :width: 90 %
 
    Vref after a 10 us supply ramp at tt, slow and fast, from the startup
-   bench of run ee2f6ef on the extracted core.
+   bench of run d10e24c on the extracted core.
 
 .. figure:: plots/vref_histogram.png
    :width: 90 %
 
-   Vref over the 360 mismatch runs of the window row in run ee2f6ef on the
+   Vref over the 360 mismatch runs of the window row in run d10e24c on the
    extracted core.
 
 .. figure:: plots/model.png
@@ -296,19 +348,19 @@ Each curve below is drawn from the data of the run named in its caption.
    :width: 70 %
 
    bgr_qarray as drawn by layout/bgr_qarray.tcl, DRC clean with an LVS
-   match in run ee2f6ef.
+   match of 384 devices and 6 ports in run d10e24c.
 
 .. figure:: bgr_rarray.png
    :width: 70 %
 
    bgr_rarray as drawn by layout/bgr_rarray.tcl, DRC clean with an LVS
-   match in run ee2f6ef.
+   match of 107 devices and 9 ports in run d10e24c.
 
 .. figure:: bgr_mirror.png
    :width: 70 %
 
    bgr_mirror as drawn by layout/bgr_mirror.tcl, DRC clean with an LVS
-   match in run ee2f6ef.
+   match of 6 devices and 11 ports in run d10e24c.
 
 5. Output noise
 ===============
@@ -323,18 +375,20 @@ frequency or band           Vref noise
 ==========================  ==================
 10 Hz                       6068 nV/sqrt(Hz)
 1 kHz                       509.5 nV/sqrt(Hz)
-100 kHz                     225.7 nV/sqrt(Hz)
-10 Hz to 100 kHz            84.05 uV rms
+100 kHz                     225.6 nV/sqrt(Hz)
+10 Hz to 100 kHz            84.04 uV rms
 ==========================  ==================
 
-The figures come from ``make noise`` (runs/noise.toml, extracted core) at
-``make noise`` on commit ee2f6ef (2026-12-25). MOS flicker noise makes 80 %
-of the power at 1 kHz, and over the band the error amplifier gives 40 % of
-the power, the mirror 31 %, the resistor array 21 % and the bipolar array 8
-%. Every rppd device has a thermal noise source in the run. Their part at 1
-kHz, 127.6 nV/sqrt(Hz), agrees with the 122.3 nV/sqrt(Hz) that the model's
-small-signal equations give for the thermal noise of R1, R2A, R2B and R3
-(section 6).
+The figures come from ``make noise`` (runs/noise.toml, extracted core) on
+commit d10e24c (2026-12-26). Against the run on commit ee2f6ef, on the
+first drawing, the density at 100 kHz fell from 225.7 to 225.6 nV/sqrt(Hz)
+and the integrated noise from 84.05 to 84.04 uV rms. MOS flicker noise
+makes 80 % of the power at 1 kHz, and over the band the error amplifier
+gives 40 % of the power, the mirror 31 %, the resistor array 21 % and the
+bipolar array 8 %. Every rppd device has a thermal noise source in the run.
+Their part at 1 kHz, 127.6 nV/sqrt(Hz), agrees with the 122.3 nV/sqrt(Hz)
+that the model's small-signal equations give for the thermal noise of R1,
+R2A, R2B and R3 (section 6).
 
 .. figure:: plots/noise.png
    :width: 90 %
@@ -371,13 +425,16 @@ tt, slow and fast, and model_agreement holds the largest difference to
 corner   largest difference  at              Vref at 27 C,   Vref at 27 C,
                                              transistors     model
 =======  ==================  ==============  ==============  ===============
-tt       0.0031 mV           125 C           0.6006225 V     0.6006248 V
-slow     0.0034 mV           125 C           0.6038037 V     0.6038067 V
-fast     0.0043 mV           125 C           0.5986548 V     0.5986572 V
+tt       0.0034 mV           100 C           0.6006223 V     0.6006249 V
+slow     0.0039 mV           100 C           0.6038035 V     0.6038069 V
+fast     0.0045 mV           125 C           0.5986546 V     0.5986574 V
 =======  ==================  ==============  ==============  ===============
 
-The figures come from the model bench of run ee2f6ef on nominal devices,
-with the transistors' Vref from the tempco deck on the extracted core.
+The figures come from the model bench of run d10e24c on nominal devices,
+with the transistors' Vref from the tempco deck on the extracted core. In
+run ee2f6ef the largest differences were 0.0031, 0.0034 and 0.0043 mV, all
+at 125 C, and each Vref at 27 C of the table lay within 0.2 uV of its
+figure above.
 
 The parameters are fitted at each of the tempco bench's twelve temperatures:
 NF and IS of each diode group from bgr_qarray with forced currents near the
@@ -385,17 +442,20 @@ loop's own, the leak of 128 open-emitter units from 0.05 to 0.9 V, the four
 strings of bgr_rarray at forced node voltages, the mirror ratios from
 bgr_mirror with its boosters and bias at the node voltages of the model, and
 the amplifier's offset from bgr_erramp at the mirror's gate voltage. On
-nominal devices the mirror ratios are 1 to nine digits and the offset is
--3.8 to -7.9 uV in run ee2f6ef, which moves Vref by about 30 uV. The model's
+nominal devices the mirror ratios lie within 3e-9 of 1 and the offset is
+-3.8 to -7.9 uV in run d10e24c, which moves Vref by about 30 uV. The model's
 own Vref at 27 C is held to the Vref window by the project's row model_vref,
 so that a wrong part in a drawn block shows in the model's prediction.
 
-Records too long for CI come from the model (``make model-records``). The
-spread of Vref from the kit's 10 % area sigma of each npn13G2 unit,
-through the model, is 3.71 mV at 27 C and 5.01 mV at 125 C, against 3.29
-and 4.45 mV from the bipolar group run of section 10.5 (20 samples). The
-root sum of squares of the group runs is 5.22 and 6.05 mV, against 4.72
-and 5.73 mV over the 40 samples of the window row at tt.
+Records too long for CI come from the model (``make model-records``, on
+the folder of run d10e24c and the noise run of section 5). The spread of
+Vref from the kit's 10 % area sigma of each npn13G2 unit, through the
+model, is 3.71 mV at 27 C and 5.01 mV at 125 C, against 3.29 and 4.45 mV
+from the bipolar group run of section 10.5 (20 samples). The root sum of
+squares of the group runs, which are on the schematic, is 5.22 and
+6.05 mV, against 5.30 and 6.30 mV over the 40 samples of the window row at
+tt (4.72 and 5.73 mV in run ee2f6ef). The model's own figures repeat those
+of the records on run ee2f6ef to the printed digits.
 
 7. Test-control logic
 =====================
@@ -437,7 +497,8 @@ worst slack, slow           3.334 ns    logic_slack_slow
 worst slack, fast           3.723 ns    logic_slack_fast
 ==========================  ==========  =================
 
-The figures come from run ee2f6ef. Setup binds at both corners: the same
+The figures come from run d10e24c and repeat those of run ee2f6ef, as the
+RTL and the flow are unchanged. Setup binds at both corners: the same
 8 ns input and output delays stand for the earliest and the latest
 arrival, so the hold slack is 16 ns plus the path (16.36 ns at slow). The
 timing script requires every driver to carry the extracted parasitics.
@@ -446,10 +507,11 @@ The testbench makes 400 checks: every pair of the eight pin states in
 every order of pin changes, each state in between checked against the
 table and against more than one switch on, and 16 reset cases with EN low
 and each select at x, z, 0 and 1. The routed block sits in a 95 um die
-with about 100 um2 of cells, the smallest for which the platform's power
-grid was built. Both timing corners read the one parasitics file that the
-kit's extraction rules give. The decode takes about 0.7 ns at the slow
-corner of the 4 ns budget.
+with 145 um2 of cells (87 um2 of logic and nine port buffers that the flow
+inserts), the smallest die for which the platform's power grid was built.
+Both timing corners read the one parasitics file that the kit's extraction
+rules give. The decode takes about 0.7 ns at the slow corner of the 4 ns
+budget.
 
 8. Layout
 =========
@@ -460,37 +522,59 @@ Three blocks of the core are drawn in Magic by short Tcl scripts
 - bgr_qarray is a 16 x 24 array of the kit's npn13G2 cell. Q1's 16 units
   sit in four 2 x 2 quads, mirrored about both axes and ringed by Q2's 128.
   The 112 leak units on VA form two rings around them, and the 128 on VREF
-  four rows above and four below. The outer units serve as dummies.
-- bgr_rarray is one row of 109 rppd bars of 0.5 x 10 um (R1, R2A, R2B and
-  R3 interdigitated), with a dummy at each end.
+  four rows above and four below. The outer units serve as dummies. Via
+  arrays take each unit up to Metal3 tracks along its row, Metal4 straps
+  join the tracks of each net, and Metal5 bands bring VA, VB, VPTAT and
+  Q1_EMITTER to the left edge. Q1's emitters have a port of their own
+  (Q1_EMITTER), and VSS holds only the substrate ties.
+- bgr_rarray is one row of 109 rppd bars of 0.5 x 10 um with a dummy at
+  each end, placed from a literal map: R1's five bars at the centre, one
+  bar of R3's parallel pair R3H on each side of them, R3's series bars in
+  two groups of 11, and R2A and R2B in pairs over the outer parts, the
+  right half mirroring the left with A and B exchanged. Metal1 pad joins
+  and nested Metal1 tracks link the bars without crossing. Each string's
+  foot has a port of its own (R1_FOOT, R2A_FOOT, R2B_FOOT, R3_FOOT), and
+  the guard ring is VSS alone. The strings' centroids, weighted by
+  resistance, lie at 0, -0.050, +0.050 and 0 um from the centre for R1,
+  R2A, R2B and R3.
 - bgr_mirror holds the mirror PMOS in one column in the order D A B O O B A
-  D (D a dummy), with the three cascodes beside them.
+  D (D a dummy), with the three cascodes, each in a well of its own, in a
+  column beside them.
+
+The feet of the four strings and Q1's emitters meet VSS at one star point,
+which spice/bgr_core.spice completes until the core's top level is drawn.
+Each arm is simulated as a strap of the kit's metal resistance at its
+budget, 0.5 Ohm for R1_FOOT, Q1_EMITTER and R3_FOOT and 2 Ohm for R2A_FOOT
+and R2B_FOOT. Q1's emitter strap equals R1's foot strap, so the pair stays
+a Kelvin connection. The nets between the blocks and the other leaves carry
+estimated wire loads of 5 to 30 fF.
 
 Extraction is capacitance only, and wire resistance is not extracted. The
-results of each block's own configuration in run ee2f6ef (report.json) are
+results of each block's own configuration in run d10e24c (report.json) are
 given in the following table. Each of the three ended SIGNOFF PASS.
 
-==========  ===============  ==========  =========  ===========  ==========
-block       size (um)        area (um2)  DRC        LVS          wiring C
-==========  ===============  ==========  =========  ===========  ==========
-bgr_qarray  134.7 x 172.9    23289.6     clean      384 devices  1318 fF
-bgr_rarray  107.8 x 14.2     1533.2      clean      107 devices  197 fF
-bgr_mirror  22.8 x 36.7      837.3       clean      6 devices    53.6 fF
-==========  ===============  ==========  =========  ===========  ==========
+==========  ===============  ==========  =====  ===========  =========  ========
+block       size (um)        area (um2)  DRC    LVS devices  LVS ports  wiring C
+==========  ===============  ==========  =====  ===========  =========  ========
+bgr_qarray  114.0 x 172.9    19703.7     clean  384          6          1665 fF
+bgr_rarray  107.8 x 37.7     4062.7      clean  107          9          309 fF
+bgr_mirror  22.8 x 36.7      837.3       clean  6            11         53.6 fF
+==========  ===============  ==========  =====  ===========  =========  ========
 
-LVS matched 5 ports on bgr_qarray and bgr_rarray and 11 on bgr_mirror.
-Density rules, which signoff runs only on cells marked for them, and
-antenna rules were not run. The planted layout fault (a Q2 emitter moved
-to VA) was caught by LVS in the same run.
+In the first drawing (run ee2f6ef) bgr_qarray measured 134.7 x 172.9 um
+(23289.6 um2) and bgr_rarray 107.8 x 14.2 um (1533.2 um2), with 1318 and
+197 fF of wiring capacitance, and LVS matched 5 ports on each. bgr_mirror
+is unchanged. Density rules, which signoff runs only on cells marked for
+them, and antenna rules were not run. The planted layout fault (a Q2
+emitter moved to VA) was caught by LVS in the same run.
 
 layout/rule_margins.py measures two of the kit's rules on each GDS and
 prints each as a margin (``make margins``). These are the largest distance
 from an N+ area outside a well to a substrate tie (LU.b, 20 um) and the
 space beside wide lines on Metal1 to Metal5 and TopMetal2. The kit's deck
-inside ``signoff run`` remains the gate. The figures of ``make margins`` on
-the GDS of run ee2f6ef (design notes, section 7) are given
-in the following table, in um. A dash means that the block has no such
-shape.
+inside ``signoff run`` remains the gate. The figures that ``make margins``
+printed in run d10e24c are given in the following table, in um. A dash
+means that the block has no such shape.
 
 ==========================  ==========  ==========  ==========
 figure                      bgr_qarray  bgr_rarray  bgr_mirror
@@ -498,15 +582,34 @@ figure                      bgr_qarray  bgr_rarray  bgr_mirror
 N+ areas outside a well     384         0           0
 largest distance to a tie   2.10        -           -
 LU.b margin (20 um)         17.90       -           -
-Metal1 wide-line margin     0.205       -           0.880
-Metal2 wide-line margin     4.610       -           0.360
+Metal1 wide-line margin     0.205       0.030       0.880
+Metal2 wide-line margin     0.020       0.060       0.360
 Metal3 wide-line margin     0.160       -           -
-Metal4 wide-line margin     0.760       -           -
-Metal5, TopMetal2           -           -           -
+Metal4 wide-line margin     0.260       -           -
+Metal5 wide-line margin     0.200       -           -
+TopMetal2 wide-line margin  -           -           -
 ==========================  ==========  ==========  ==========
 
-The smallest margin is 0.16 um on Metal3 in bgr_qarray, a space of 0.40 um
-between wide lines against the 0.24 um that the rule asks.
+The smallest margin, 0.020 um on Metal2 in bgr_qarray, is the space of
+0.26 um between each unit's collector stub and the wide emitter plate of
+the kit's cell, against the 0.24 um that the rule asks. In the first
+drawing the smallest was 0.16 um on Metal3 in bgr_qarray. Against that
+drawing the Metal2 margin of bgr_qarray fell from 4.610 to 0.020 um and its
+Metal4 margin from 0.760 to 0.260 um, and the Metal5 margin of bgr_qarray
+and both margins of bgr_rarray are new, because the first drawing had no
+wide lines there.
+
+The resistance of the drawn wiring is in no sign-off run. The design notes,
+section 15, give every current-carrying path of the three blocks with its
+resistance from the GDS (``make wiring``) and its error on Vref from tempco
+runs with that resistance added to the extracted netlists (``make
+wiring-check``, outside CI, on commit bd70f65, whose drawing is that of run
+d10e24c). With every path and the star's straps added, Vref moves by
+-17.2 uV and its slope by +0.021 ppm/C at tt, and by -18.9 uV and
++0.026 ppm/C at fast, against a budget of 0.2 mV and 1 ppm/C. The largest
+single path is the wiring of R2B's string (23.8 Ohm, -64.9 uV at tt). The
+first drawing, whose strings returned through the guard ring, gave
+-1.72 mV and -15.3 ppm/C at tt.
 
 9. Application and use
 ======================
@@ -519,15 +622,15 @@ sampling input takes charge from VREF at each sample, and only the 2 pF
 load has been simulated.
 
 The IP starts from the supply ramp without a reset or an enable. From a
-10 us ramp Vref settles within 1 % in at most 10.99 us and never rises above
-0.6095 V (run ee2f6ef, extracted core), well below the ADC's 1.2 V supply.
+10 us ramp Vref settles within 1 % in at most 11.00 us and never rises above
+0.6095 V (run d10e24c, extracted core), well below the ADC's 1.2 V supply.
 Ramps of 1 us and 1 ms, run outside CI, are given in section 10.
 
 For test, EN is driven high, which powers the buffer, and SEL1 and SEL0
 pick the channel. PAD drives the tester's 50 pF. In the test-mode bench
 the pins are driven through 1 kOhm with 20 ns edges and PAD is read 9.9 us
 after each code change, where it lies within 2.14 mV of the selected node
-(run ee2f6ef, extracted core). The PTAT code reads VPTAT referred to VSS,
+(run d10e24c, extracted core). The PTAT code reads VPTAT referred to VSS,
 which is NF VT ln 8 at equal branch currents, with no difference of two
 codes. The supply current with the buffer on is not a sign-off row. With
 EN low the buffer is unpowered and PAD is high impedance.
@@ -554,9 +657,11 @@ The items that stand in signoff/pending are given in the following table.
 item                          state
 ============================  ==============================================
 core top level                the wiring between the drawn blocks and the
-                              other leaves is not drawn, and its estimated
-                              loads were dropped when the extracted blocks
-                              came in, so it is in neither netlist
+                              other leaves is not drawn. Its nets carry
+                              estimated wire loads of 5 to 30 fF, and the
+                              ground star's five straps their budgeted
+                              0.5 to 2 Ohm, which the drawn top level must
+                              meet (section 8)
 EN at half supply             241 uA at tt (section 9), so the EN input is
                               to be redrawn to draw no current between the
                               rails
@@ -572,12 +677,17 @@ kit deck, LU.b                the kit's DRC deck flags only an N+ area wholly
                               reads from the farthest point
 ============================  ==============================================
 
-The last two are findings about the kit's deck, outside the project. The
-plan aims at a Vref spread of at most 6 mV (one sigma) at every corner and
-temperature. Run ee2f6ef gives 4.12 to 5.75 mV. The area mismatch of the
-bipolar units is its largest part, about a third of the variance at 27 C
-and nearly half at 125 C in the group runs. Two runs outside CI, on the
-schematic, give more than 6 mV at 125 C (sections 10.2 and 10.5).
+The last two are findings about the kit's deck, outside the project.
+
+The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
+and temperature. Run d10e24c gives 4.69 to 6.32 mV, which misses that aim
+at 125 C at every corner (6.28 to 6.32 mV), where run ee2f6ef, on the first
+drawing, gave at most 5.75 mV (section 3.3). The aim is not a sign-off row,
+and no item of signoff/pending holds the miss. The area mismatch of the
+bipolar units is the largest part of the spread, about a third of the
+variance at 27 C and nearly half at 125 C in the group runs. Two runs
+outside CI, on the schematic, give more than 6 mV at 125 C as well
+(sections 10.2 and 10.5).
 
 10.2 Crossings
 --------------
@@ -642,15 +752,17 @@ starts 40 mismatch samples at slow from the low-current state (G held
 state, in 1.19 to 5.26 us, with a peak of 0.5911 to 0.6169 V. The same
 target runs the 1 ms ramp and the select pins at half the supply (section
 9). ``make ramps`` runs the startup bench on 1 us ramps through
-signoff/bgr.toml (extracted core, 2026-12-25). The ramps are given in the
-following table, with the 10 us ramp of run ee2f6ef for comparison.
+signoff/bgr.toml. Its run (extracted core, 2026-12-25) was on the first
+drawing of the two arrays and has not been repeated on the redrawn ones.
+The ramps are given in the following table, with the 10 us ramp of run
+d10e24c for comparison.
 
 ======  ======  ===========  ========  ==========================
 corner  ramp    settle (us)  peak (V)  source
 ======  ======  ===========  ========  ==========================
-tt      10 us   10.91        0.6011    ee2f6ef, extracted
-slow    10 us   10.86        0.6026    ee2f6ef, extracted
-fast    10 us   10.99        0.6095    ee2f6ef, extracted
+tt      10 us   10.87        0.6029    d10e24c, extracted
+slow    10 us   10.80        0.6028    d10e24c, extracted
+fast    10 us   11.00        0.6095    d10e24c, extracted
 tt      1 us    3.77         0.6053    make ramps, extracted
 slow    1 us    4.53         0.6027    make ramps, extracted
 fast    1 us    3.54         0.6072    make ramps, extracted
