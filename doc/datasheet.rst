@@ -669,6 +669,8 @@ decoder against its RTL       no bench compares the transistor decoder with
                               rtl/bgr_testctl.sv over the eight pin states
 loops at fs, 3.63 V, 125 C    no operating point for the three runs with the
                               buffer on, outside CI (section 10.2)
+Vref spread at 125 C          6.28 to 6.32 mV (one sigma) over 40 samples,
+                              against the plan's aim of 6 mV (below)
 kit deck, wide metal          the kit's DRC deck does not measure two wide
                               lines facing each other, which
                               layout/rule_margins.py does
@@ -683,7 +685,8 @@ The plan aims at a Vref spread of at most 6 mV (one sigma) at every corner
 and temperature. Run d10e24c gives 4.69 to 6.32 mV, which misses that aim
 at 125 C at every corner (6.28 to 6.32 mV), where run ee2f6ef, on the first
 drawing, gave at most 5.75 mV (section 3.3). The aim is not a sign-off row,
-and no item of signoff/pending holds the miss. The area mismatch of the
+and the miss stands in signoff/pending; the window row holds with 9.9 mV of
+room. The area mismatch of the
 bipolar units is the largest part of the spread, about a third of the
 variance at 27 C and nearly half at 125 C in the group runs. Two runs
 outside CI, on the schematic, give more than 6 mV at 125 C as well

@@ -940,9 +940,11 @@ the kit's 10 % area sigma of each unit, through the model's sensitivities to
 the IS of each group, is 3.71 mV at 27 C and 5.01 mV at 125 C, against
 3.29 and 4.45 mV from the bipolar group run of section 3 (20 samples, about
 16 % uncertainty). The root sum of the squares of the group runs is 5.22 and
-6.05 mV, against 4.72 and 5.73 mV over the 40 samples of the sign-off run at
-tt. These figures come from ``make model-records`` on the folder of the
-clean-clone run of commit ee2f6ef (2026-12-25).
+6.05 mV, against 5.30 and 6.30 mV over the 40 samples of the sign-off run at
+tt (4.72 and 5.73 mV in run ee2f6ef, on the first drawing). These figures
+come from ``make model-records`` on the folder of the clean-clone run of
+commit d10e24c (2026-12-26); the model's own figures are those of run
+ee2f6ef to the printed digits.
 
 11. Output noise, an estimate from .noise
 =========================================
@@ -950,16 +952,18 @@ clean-clone run of commit ee2f6ef (2026-12-25).
 ``make noise`` runs benches/noise.sp through ``signoff sim runs/noise.toml``
 at tt, 3.3 V and 27 C with the core extracted. The operating point is the
 working one (Vref 0.600623 V), reached by Newton iteration from the guesses.
-The runs of 2026-12-25 on the working tree of commit 0072217 and on commit
-ee2f6ef gave the same densities, which are estimates from .noise:
+The run on a clean clone of commit d10e24c (2026-12-26), the redrawn core,
+gave the densities below, which are estimates from .noise; the runs of
+2026-12-25 on commits 0072217 and ee2f6ef, on the first drawing, gave the
+same to the printed digits but 225.7 nV/sqrt(Hz) at 100 kHz and 84.05 uV rms.
 
 ==========================  ==================
 frequency or band           Vref noise
 ==========================  ==================
 10 Hz                       6068 nV/sqrt(Hz)
 1 kHz                       509.5 nV/sqrt(Hz)
-100 kHz                     225.7 nV/sqrt(Hz)
-10 Hz to 100 kHz            84.05 uV rms
+100 kHz                     225.6 nV/sqrt(Hz)
+10 Hz to 100 kHz            84.04 uV rms
 ==========================  ==================
 
 MOS flicker noise makes 80 % of the power at 1 kHz. Over the band the error
