@@ -200,7 +200,7 @@ supply, on the schematic, 2026-12-25, doc/design_notes.rst, note 1.16).
 |---|---|---|
 | VDD | supply | 2.97 to 3.63 V |
 | VSS | ground | ground and substrate |
-| VREF | output | 0.600 V, about 117 kOhm source resistance, for a 2 pF load |
+| VREF | output | 0.600 V, for a 2 pF load; its source resistance is R3, 117.4 kOhm at tt and 27 C (106.0 at fast, 128.8 at slow; the model bench of run d10e24c) |
 | PAD | output | test buffer output, high impedance while EN is low |
 | EN | input | test enable |
 | SEL1, SEL0 | input | test channel select |
